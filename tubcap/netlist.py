@@ -1,0 +1,69 @@
+"""Cell and bench netlists"""
+
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, kits
+
+CELLS = ROOT / "cells"
+BENCHES = ROOT / "benches"
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _card(kit):
+    """The global that writes one device card in the kit's own form."""
+    form = kit["netlist"]
+
+    def mos(name, kind, drain, gate, source, body, size):
+        unit, fingers = form["unit"], form["fingers"]
+        words = [f"{form['prefix']}{name}", drain, gate, source, body, kit.device(kind)["model"],
+                 f"w={_number(size['w'])}{unit}", f"l={_number(size['l'])}{unit}"]
+        if size.get("nf", 1) != 1:
+            words.append(f"{fingers}={size['nf']}")
+        if size.get("m", 1) != 1:
+            words.append(f"m={size['m']}")
+        return " ".join(words)
+
+    return mos
+
+
+def environment(kit):
+    loader = jinja2.FileSystemLoader([str(CELLS), str(BENCHES)])
+    env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             trim_blocks=True, lstrip_blocks=True)
+    env.globals.update(kit=kit, mos=_card(kit))
+    return env
+
+
+def sizes(cell, kit):
+    """The cell's per-kit sizes."""
+    path = CELLS / cell / "sizes.toml"
+    with path.open("rb") as stream:
+        table = tomllib.load(stream)
+    if kit.name not in table:
+        raise KeyError(f"{path.relative_to(ROOT)} has no sizes for kit {kit.name}")
+    return table[kit.name]
+
+
+def render_cell(cell, kit_name):
+    kit = kits.load(kit_name)
+    template = environment(kit).get_template(f"{cell}/{cell}.spice.j2")
+    return template.render(size=sizes(cell, kit))
+
+
+def render_bench(bench, kit_name, **context):
+    kit = kits.load(kit_name)
+    return environment(kit).get_template(f"{bench}.sp.j2").render(**context)
+
+
+def write(text, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
