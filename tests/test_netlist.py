@@ -1,0 +1,82 @@
+"""Cell and bench netlists"""
+
+import re
+
+import jinja2
+import pytest
+
+from tubcap import ROOT, kits, netlist
+
+CASES = ROOT / "tests" / "cases" / "cells"
+
+
+def cards(text, model):
+    return [line for line in text.splitlines() if f" {model} " in line]
+
+
+def test_comparator_sky130():
+    text = netlist.render_cell("strongarm_comparator", "sky130")
+    nmos, pmos = cards(text, "sky130_fd_pr__nfet_01v8"), cards(text, "sky130_fd_pr__pfet_01v8")
+    print(f"sky130: {len(nmos)} nmos, {len(pmos)} pmos")
+    assert text.startswith("* strongarm_comparator, sky130")
+    assert ".subckt strongarm_comparator CLK INP INN CMP VDD VSS" in text
+    assert len(nmos) == 11 and len(pmos) == 12
+    assert "XMINP xp INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2" in text
+    assert "XMTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5" in text
+    assert not re.search(r"[wl]=[\d.]+u\b", text)
+    assert "{" not in text and "}" not in text
+
+
+def test_comparator_sg13g2():
+    text = netlist.render_cell("strongarm_comparator", "sg13g2")
+    nmos, pmos = cards(text, "sg13_lv_nmos"), cards(text, "sg13_lv_pmos")
+    print(f"sg13g2: {len(nmos)} nmos, {len(pmos)} pmos")
+    assert len(nmos) == 11 and len(pmos) == 12
+    assert "XMINP xp INP tail VSS sg13_lv_nmos w=2u l=1u m=2" in text
+    assert "XMRLP latp CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u" in text
+    assert "sky130" not in text
+
+
+@pytest.mark.parametrize("kit_name", kits.names())
+def test_comparator_sizes_within_kit(kit_name):
+    kit = kits.load(kit_name)
+    unit = kit["netlist"]["unit"]
+    text = netlist.render_cell("strongarm_comparator", kit_name)
+    for line in text.splitlines():
+        if line.startswith("X"):
+            kind = "nmos" if kit.device("nmos")["model"] in line else "pmos"
+            w = float(re.search(rf" w=([\d.]+){unit}\b", line)[1])
+            l = float(re.search(rf" l=([\d.]+){unit}\b", line)[1])
+            assert w >= kit.device(kind)["wmin"] and l >= kit.device(kind)["lmin"], line
+
+
+def test_unknown_kit():
+    with pytest.raises(kits.UnknownKit, match="nokit"):
+        netlist.render_cell("strongarm_comparator", "nokit")
+
+
+def test_fingers(monkeypatch):
+    monkeypatch.setattr(netlist, "CELLS", CASES)
+    text = netlist.render_cell("one_kit", "sky130")
+    assert "XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2" in text
+
+
+def test_no_sizes_for_kit(monkeypatch):
+    monkeypatch.setattr(netlist, "CELLS", CASES)
+    with pytest.raises(KeyError, match="no sizes for kit sg13g2"):
+        netlist.render_cell("one_kit", "sg13g2")
+
+
+def test_missing_size(monkeypatch):
+    monkeypatch.setattr(netlist, "CELLS", CASES)
+    with pytest.raises(jinja2.UndefinedError, match="'p'"):
+        netlist.render_cell("half_sized", "sky130")
+
+
+def test_write_leaves_same_text(tmp_path):
+    path = netlist.write("* same\n", tmp_path / "deck" / "same.sp")
+    stamp = path.stat().st_mtime_ns
+    netlist.write("* same\n", path)
+    assert path.stat().st_mtime_ns == stamp
+    netlist.write("* other\n", path)
+    assert path.read_text() == "* other\n"
