@@ -1,0 +1,67 @@
+# Tubcap
+
+Tubcap is a Python library of analog layout primitives and the capacitive sensor front end that is built from them. The front end reads a soil-moisture electrode of 2 pF to 12 pF on a battery-less sensor node by charge balance, with a fully differential charge amplifier, a 6-bit reference capacitor bank, correlated double sampling, a sample-and-hold and a StrongARM comparator. Every cell is drawn once and generated for two kits, SKY130 with its 1.8 V devices and IHP SG13G2 with its 1.2 V `sg13_lv` devices. The primitives write Magic Tcl, and the netlists and benches are rendered from Jinja2 templates with the kit's device names and the cell's own sizes for that kit.
+
+## What you need
+
+- Python 3.11 or later
+- Magic, Netgen, KLayout and ngspice on your `PATH`
+- The SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
+- The `signoff` command, a tool that the project needs and does not install
+
+The Python packages (Jinja2, NumPy, and pytest for the tests) are listed in `pyproject.toml`.
+
+## Building and testing
+
+Two commands do all the set-up and all the work. Run both from the top of the repository.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
+| `make test` | Runs pytest, then `signoff run signoff/cap_afe_sky130.toml` and `signoff run signoff/cap_afe_sg13g2.toml` |
+
+`make test` fails on any failure, and a pytest run that collects no test counts as one. Tests that run Magic or ngspice are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
+
+Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is signed off.
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | Every check passed or had nothing to judge |
+| SIGNOFF OPEN | Some checks failed, and every one of them is on the open-items list |
+| SIGNOFF FAIL | A check failed that is not on the open-items list |
+| SIGNOFF ERROR | The configuration could not be read |
+
+A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints.
+
+## Outputs
+
+Everything that the build and the sign-off write goes under `build/`, and none of it is committed.
+
+| Path | Contents |
+|---|---|
+| `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch (SKY130 only so far) |
+| `build/KIT/` | Rendered cell netlists and benches |
+| `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
+
+`signoff` also leaves `spec/table.md` and `spec/values.csv`, from which the datasheet is written.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `tubcap/` | The library: kits, sizing, netlist, layout, checks, model and views |
+| `cells/` | One folder per cell with its template, layout recipe, guard declaration and per-kit sizes |
+| `benches/` | Bench templates and their measurement scripts |
+| `signoff/` | Sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
+| `doc/` | User guide, datasheet and the design review table (`design_review.rst`) |
+| `Makefile` | `make`, `make test` and the developers' targets |
+| `.ci/run` | The CI script, which installs what it uses and runs `make` and `make test` |
+
+## Open items
+
+`signoff/pending` lists what is not met yet, one row a line: a key, then a plain reason of three words or more. Lines that start with `#` are comments. Keys that start with a configuration's name (`cap_afe_sky130`, `cap_afe_sg13g2`) are taken from the locked list and may be narrowed or dropped, never widened. Keys that start with `tubcap:` are the project's own, such as the parts of the statement of work that are not built yet. A failure that is covered by a row turns SIGNOFF FAIL into SIGNOFF OPEN. Note that `signoff` refuses a row under which nothing fails, so you must remove a row as soon as its item is met.
+
+## Locked files
+
+The specification's limits (`signoff/cap_afe_sky130.limits.toml`, `signoff/cap_afe_sg13g2.limits.toml`) are locked. They must not be edited in this repository, and the sign-off's `lock` check compares them with the shared originals. If you are a developer, `make lock` copies the locked files from the shared folder beside your clone, leaving `signoff/pending` alone. CI uses the committed copies and does not run it.
