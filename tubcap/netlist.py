@@ -67,3 +67,32 @@ def write(text, path):
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path
+
+
+def _value(word, unit):
+    text = word.split("=", 1)[1]
+    if unit and text.endswith(unit):
+        text = text[: -len(unit)]
+    return float(text)
+
+
+def transistors(text, kit_name):
+    """The MOS cards of a rendered cell as dicts of name, kind, nets, w, l and m."""
+    kit = kits.load(kit_name)
+    models = {kit.device(kind)["model"]: kind for kind in ("nmos", "pmos")}
+    unit, fingers = kit["netlist"]["unit"], kit["netlist"]["fingers"]
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or words[5] not in models:
+            continue
+        settings = {word.split("=")[0].lower(): word for word in words[6:] if "=" in word}
+        if settings.get(fingers) and _value(settings[fingers], "") != 1:
+            raise ValueError(f"{words[0]}: the layout draws one finger a unit; write units as m")
+        found.append({
+            "name": words[0][len(kit["netlist"]["prefix"]):], "kind": models[words[5]],
+            "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
+            "w": _value(settings["w"], unit), "l": _value(settings["l"], unit),
+            "m": int(_value(settings["m"], "")) if "m" in settings else 1,
+        })
+    return found

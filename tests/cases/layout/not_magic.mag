@@ -1,0 +1,2 @@
+* a SPICE file, not a layout
+.end

@@ -1,0 +1,5 @@
+[[ring]]
+name = "core"
+kind = "guard"
+net = "VSS"
+encloses = ["M1"]

@@ -1,0 +1,5 @@
+[[ring]]
+name = "core"
+kind = "ptap"
+net = "VSS"
+encloses = []

@@ -1,0 +1,5 @@
+[[ring]]
+name = "core"
+kind = "deep_nwell"
+net = "VSS"
+encloses = ["M1"]

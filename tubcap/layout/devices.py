@@ -1,0 +1,86 @@
+"""Device wrapper over the kit's Magic generator"""
+
+import hashlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .magic import Box, Script, merged, read_mag, run
+
+# Generator settings: no guard ring of its own, gate contact below, metal 1 over source and drain
+OPTIONS = "nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100"
+
+
+@dataclass
+class Device:
+    """One transistor with its nets, as it will be drawn."""
+
+    name: str
+    kind: str
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def key(self):
+        return (self.kind, round(self.w, 4), round(self.l, 4))
+
+
+@dataclass
+class Shape:
+    """A generated device cell and where its terminals lie, in microns about its origin."""
+
+    cell: str
+    box: Box
+    diffusion: Box
+    source: Box
+    drain: Box
+    gate: Box
+    shapes: dict = field(default_factory=dict)
+
+
+def cell_name(kit, key):
+    kind, w, l = key
+    digest = hashlib.sha1(f"{kit.name} {kind} {w} {l}".encode()).hexdigest()[:6]
+    return f"tubcap_{kind}_w{w:g}_l{l:g}_{digest}".replace(".", "p")
+
+
+def generate(kit, devices, folder):
+    """Draw each distinct device once with the kit's generator and read back its terminals."""
+    folder = Path(folder)
+    keys = sorted({device.key for device in devices})
+    script = Script("generated")
+    for index, key in enumerate(keys):
+        kind, w, l = key
+        generator = kit.device(kind)["generator"]
+        script.add("box 0 0 0 0")
+        script.add(f"magic::gencell {generator} device{index} w {w} l {l} {OPTIONS}")
+        script.add(f"puts \"GENERATED {index} [instance list celldef device{index}]\"")
+    script.add("writeall force")
+    output = run(kit, script, folder, "generate")
+    made = dict(line.split()[1:3] for line in output.splitlines() if line.startswith("GENERATED "))
+    shapes = {}
+    for index, key in enumerate(keys):
+        generated = folder / f"{made[str(index)]}.mag"
+        named = folder / f"{cell_name(kit, key)}.mag"
+        named.write_text(generated.read_text())
+        shapes[key] = measure(named, key[0])
+    return shapes
+
+
+def measure(path, kind):
+    drawn = read_mag(path)
+    channel = "nmos" if kind == "nmos" else "pmos"
+    diffusion = merged(drawn["ndiff" if kind == "nmos" else "pdiff"] + drawn[channel])
+    pieces = sorted(merged(drawn["metal1"]), key=lambda box: (box.y0, box.x0))
+    if len(diffusion) != 1 or len(pieces) != 3:
+        raise ValueError(f"{path.name}: expected one diffusion and three metal 1 terminals, found {len(diffusion)} and {len(pieces)}")
+    gate, first, second = pieces
+    source, drain = sorted((first, second), key=lambda box: box.x0)
+    every = [box for layer, boxes in drawn.items() if layer not in ("checkpaint", "properties") for box in boxes]
+    outline = every[0]
+    for box in every[1:]:
+        outline = outline.union(box)
+    return Shape(path.stem, outline, diffusion[0], source, drain, gate, drawn)

@@ -1,0 +1,106 @@
+"""Channel routing over a row of devices"""
+
+from dataclasses import dataclass
+
+from .magic import Box
+
+
+@dataclass
+class Pin:
+    """A via from metal 1 to a metal 2 column at (x, y), going up or down to its net's track."""
+
+    net: str
+    x: float
+    y: float
+    side: str
+
+
+def _via1(script, kit, x, y):
+    rule = kit["route"]
+    half = rule["via1"] / 2
+    script.paint(kit["layers"]["m1"], Box(x - half, y - half - rule["via1_end"], x + half, y + half + rule["via1_end"]))
+    script.paint(kit["layers"]["m2"], Box(x - half, y - half - rule["via1_end"], x + half, y + half + rule["via1_end"]))
+    script.paint(kit["layers"]["via1"], Box(x - half, y - half, x + half, y + half))
+
+
+def _via2(script, kit, x, y):
+    rule = kit["route"]
+    half = rule["via2"] / 2
+    script.paint(kit["layers"]["m2"], Box(x - half, y - half - rule["via2_end"], x + half, y + half + rule["via2_end"]))
+    script.paint(kit["layers"]["m3"], Box(x - half - rule["via2_m3"], y - half - rule["via2_m3"], x + half + rule["via2_m3"], y + half + rule["via2_m3"]))
+    script.paint(kit["layers"]["via2"], Box(x - half, y - half, x + half, y + half))
+
+
+def check_columns(pins, least):
+    """Columns that go the same way must not share an x."""
+    for side in ("up", "down"):
+        places = sorted((pin.x, pin.net) for pin in pins if pin.side == side)
+        for (x0, net0), (x1, net1) in zip(places, places[1:]):
+            if x1 - x0 < least - 1e-6 and net0 != net1:
+                raise ValueError(f"columns of {net0} and {net1} at x = {x0:.3f} and {x1:.3f} are closer than {least} um")
+
+
+def pack(spans, clearance):
+    """Left-edge channel assignment: {net: track index}, nets whose spans lie apart sharing a track."""
+    ends, found = [], {}
+    for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
+        low, high = min(spans[net]), max(spans[net])
+        index = next((index for index, end in enumerate(ends) if end + clearance <= low), len(ends))
+        if index == len(ends):
+            ends.append(high)
+        ends[index] = high
+        found[net] = index
+    return found
+
+
+def route(script, kit, pins, top, bottom, right, order=()):
+    """Join every net's pins with metal 2 columns and metal 3 tracks.
+
+    Tracks of nets with pins going up lie from y = top upwards, the others from y = bottom downwards.
+    A net with pins both ways gets a column of its own right of x = right. Returns {net: track boxes}.
+    """
+    rule = kit["route"]
+    check_columns(pins, rule["column_pitch"])
+    nets = list(dict.fromkeys([*order, *(pin.net for pin in pins)]))
+    nets = [net for net in nets if any(pin.net == net for pin in pins)]
+    upper = [net for net in nets if any(pin.net == net and pin.side == "up" for pin in pins)]
+    lower = [net for net in nets if any(pin.net == net and pin.side == "down" for pin in pins)]
+    both = [net for net in nets if net in upper and net in lower]
+    joins = {net: right + rule["column_pitch"] * (index + 1) for index, net in enumerate(both)}
+    track_y = {}
+    for side, chosen, start, sense in (("up", upper, top, 1), ("down", lower, bottom, -1)):
+        spans = {net: [pin.x for pin in pins if pin.net == net and pin.side == side] + ([joins[net]] if net in joins else []) for net in chosen}
+        for net, index in pack(spans, rule["track_least"] + rule["track_pitch"]).items():
+            track_y[side, net] = start + sense * (rule["track_width"] / 2 + index * rule["track_pitch"])
+
+    # drop each pin to its track
+    columns = {}
+    for pin in pins:
+        _via1(script, kit, pin.x, pin.y)
+        y = track_y[pin.side, pin.net]
+        half = rule["column"] / 2
+        script.paint(kit["layers"]["m2"], Box(pin.x - half, min(pin.y, y), pin.x + half, max(pin.y, y)))
+        _via2(script, kit, pin.x, y)
+        columns.setdefault((pin.side, pin.net), []).append(pin.x)
+
+    # join the two tracks of a net that has both
+    for net, x in joins.items():
+        low, high = track_y["down", net], track_y["up", net]
+        half = rule["column"] / 2
+        script.paint(kit["layers"]["m2"], Box(x - half, low, x + half, high))
+        _via2(script, kit, x, low)
+        _via2(script, kit, x, high)
+        columns["down", net].append(x)
+        columns["up", net].append(x)
+
+    # lay the tracks
+    tracks = {}
+    for (side, net), xs in columns.items():
+        y, half = track_y[side, net], rule["track_width"] / 2
+        end = rule["via2"] / 2 + rule["via2_m3"]
+        box = Box(min(xs) - end, y - half, max(xs) + end, y + half)
+        if box.width < rule["track_least"]:
+            box = Box(box.cx - rule["track_least"] / 2, box.y0, box.cx + rule["track_least"] / 2, box.y1)
+        script.paint(kit["layers"]["m3"], box)
+        tracks.setdefault(net, []).append(box)
+    return tracks
