@@ -1,0 +1,114 @@
+* StrongARM comparator offset, kickback and hold, {{ kit.name }}
+
+* supply and clock, low for reset and rising to strobe
+VDD vdd 0 {vdd}
+VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4n 10n)
+
+* differential input about the common mode, set by alter
+VCM cm 0 {vdd/2}
+VDP srcp cm 0
+VDN cm srcn 0
+
+* sampling switch and hold capacitor at each input
+RSP srcp inp 10k
+CSP inp 0 1p
+RSN srcn inn 10k
+CSN inn 0 1p
+
+* comparator and the logic input it drives
+XDUT clk inp inn cmp vdd 0 strongarm_comparator
+CCMP cmp 0 5f
+
+* A run is one mismatch sample. Each strobe is a transient of its own, started from the reset
+* state, and the offset is found by bisection over strobes between -60 and +60 mV.
+.control
+* Vectors made before the first tran live in the constant plot and outlast destroy;
+* any first made inside the loop would vanish with its transient's plot.
+let strobes = 14
+let strobe = 0
+let low = -60m
+let high = 60m
+let trial = 0
+let low_decision = 0
+let high_decision = 0
+let decision = 0
+let held = 0
+let threshold = 0
+let kick = 0
+let kickback = 0
+let hold_errors = 0
+let window = 0
+let valid = 0
+
+while strobe lt strobes
+  * pick the ends first, then the middle of the interval
+  if strobe eq 0
+    let trial = low
+  else
+    if strobe eq 1
+      let trial = high
+    else
+      let trial = (low + high) / 2
+    end
+  end
+
+  * strobe once at the trial input
+  alter vdp dc = trial / 2
+  alter vdn dc = trial / 2
+  tran 50p 11n 0 20p
+  let threshold = 0.5 * mean(v(vdd))
+
+  * read CMP late in the strobe, CLK still high
+  let window = (time ge 4.5n) * (time le 5n)
+  let decision = (mean(v(cmp) * window) / mean(window)) gt threshold
+
+  * read CMP again just before the next rising edge
+  let window = (time ge 10.5n) * (time le 10.95n)
+  let held = (mean(v(cmp) * window) / mean(window)) gt threshold
+  let hold_errors = hold_errors + (held ne decision)
+
+  * largest input disturbance over the strobe
+  let kick = vecmax(abs(v(inp) - v(srcp)))
+  if kick gt kickback
+    let kickback = kick
+  end
+  let kick = vecmax(abs(v(inn) - v(srcn)))
+  if kick gt kickback
+    let kickback = kick
+  end
+  destroy all
+
+  * narrow the interval, once both ends decided each their own way
+  if strobe eq 0
+    let low_decision = decision
+  end
+  if strobe eq 1
+    let high_decision = decision
+    let valid = (low_decision eq 0) * (high_decision eq 1)
+    if valid eq 0
+      break
+    end
+  end
+  if strobe gt 1
+    if decision
+      let high = trial
+    else
+      let low = trial
+    end
+  end
+  let strobe = strobe + 1
+end
+
+* figures
+let offset_mv = 1000 * (low + high) / 2
+let kickback_mv = 1000 * kickback
+if valid
+  print offset_mv
+else
+  echo "offset_mv = nan"
+end
+print kickback_mv
+print hold_errors
+.endc
+
+.end

@@ -1,0 +1,15 @@
+* Behavioural stand-in for the StrongARM comparator
+* Needs .param planted_offset (volts, V(INP)-V(INN) at the flip) and planted_hold (1 holds CMP in reset, 0 drops it)
+.subckt strongarm_comparator CLK INP INN CMP VDD VSS
+
+* decide with a planted offset
+Bdecide raw VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(INP,INN) - {planted_offset}) / 1e-6))
+
+* track while CLK is high, hold while it is low
+Bsample held VSS I = 10e-3 * V(held,raw) * 0.5 * (1 + tanh((V(CLK,VSS) - 0.5 * V(VDD,VSS)) / 20e-3))
+Chold held VSS 1p
+Rkeep held VSS 1e12
+
+* drive CMP, dropped in reset unless the stand-in holds
+Bout CMP VSS V = V(held,VSS) * ({planted_hold} + (1 - {planted_hold}) * 0.5 * (1 + tanh((V(CLK,VSS) - 0.5 * V(VDD,VSS)) / 20e-3)))
+.ends strongarm_comparator

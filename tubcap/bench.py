@@ -1,0 +1,94 @@
+"""Bench runs of our own"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import ROOT, kits, netlist
+
+RUNS = ROOT / "build" / "runs"
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                     r"Unable to open input file|no such command|is not a valid .* line, ignored|"
+                     r"^Undefined parameter|^Too (few|many) parameters for subcircuit")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def models(kit, corner="tt", mismatch=False):
+    """The lines that load the kit's device models at a process corner."""
+    table = kit["models"]
+    suffix = table["mismatch_suffix"] if mismatch else ""
+    if "library" in table:
+        if corner not in table["sections"]:
+            raise ValueError(f"kit {kit.name} has no corner {corner!r}; it has {', '.join(table['sections'])}")
+        return [f".lib {kit.path(table['library'])} {table['sections'][corner]}{suffix}"]
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"kit {kit.name} has no corner {corner!r}")
+    folder = kit.path(table["folder"])
+    return [f".lib {folder}/corner{name}.lib {section.format(process=corner, res='typ', cap='typ')}{suffix}"
+            for name, section in table["libraries"].items()]
+
+
+def startup(kit):
+    """ngspice's start-up file for the kit: the kit's own, on one thread."""
+    path = kit.path(kit["models"]["spiceinit"]) if "spiceinit" in kit["models"] else \
+        kit.path(f"$PDK_ROOT/{kit['pdk']}/libs.tech/ngspice/spinit")
+    lines = path.read_text().splitlines() if path.is_file() else []
+    return "\n".join(lines + ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]) + "\n"
+
+
+def figures(log):
+    """{name: value} of the lines 'name = number'; the last one counts, and a non-number is nan."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                found[match[1]] = math.nan
+    return found
+
+
+def standalone(bench, kit_name, cell_netlist_path, corner="tt", seed=None, folder=None, minutes=10):
+    """Run a bench on a cell netlist with the kit's models, and return its figures.
+
+    A seed draws one mismatch sample; corner None loads no models, for behavioural cells.
+    The deck and its log stay in the run folder."""
+    kit = kits.load(kit_name)
+    cell = Path(cell_netlist_path).read_text()
+    title, _, body = netlist.render_bench(bench, kit.name).partition("\n")
+    run = f"{bench}-{kit.name}-{corner or 'behavioural'}" + ("" if seed is None else f"-seed{seed}")
+    folder = Path(folder) if folder else RUNS / run
+
+    # write the deck and its start-up file
+    header = [] if corner is None else models(kit, corner, seed is not None)
+    if seed is not None:
+        header.append(f".option seed={int(seed)}")
+    header.append(f".param vdd={kit.vdd}")
+    text = "\n".join([title, "", "* models", *header, "", "* cell", cell.rstrip(), "", body])
+    deck = netlist.write(text, folder / f"{run}.sp")
+    (folder / ".spiceinit").write_text(startup(kit))
+
+    # run ngspice in batch
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit["pdk"], "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=60 * minutes)
+    log = folder / f"{run}.log"
+    log.write_text(done.stdout)
+
+    # refuse a run with errors
+    failures = [line.strip() for line in done.stdout.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        reason = "; ".join(failures[:3]) or f"exit code {done.returncode}"
+        raise SimulationFailed(f"{bench} on {kit.name} failed: {reason}; see {log}")
+    return figures(done.stdout)
