@@ -2,7 +2,7 @@
 
 * supply and clock, low for reset and rising to strobe
 VDD vdd 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4n 10n)
+VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 14n 20n)
 
 * differential input about the common mode, set by alter
 VCM cm 0 {vdd/2}
@@ -55,15 +55,15 @@ while strobe lt strobes
   * strobe once at the trial input
   alter vdp dc = trial / 2
   alter vdn dc = trial / 2
-  tran 50p 11n 0 20p
+  tran 50p 21n 0 20p
   let threshold = 0.5 * mean(v(vdd))
 
   * read CMP late in the strobe, CLK still high
-  let window = (time ge 4.5n) * (time le 5n)
+  let window = (time ge 12.5n) * (time le 15n)
   let decision = (mean(v(cmp) * window) / mean(window)) gt threshold
 
   * read CMP again just before the next rising edge
-  let window = (time ge 10.5n) * (time le 10.95n)
+  let window = (time ge 19n) * (time le 20.9n)
   let held = (mean(v(cmp) * window) / mean(window)) gt threshold
   let hold_errors = hold_errors + (held ne decision)
 

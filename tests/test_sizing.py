@@ -15,6 +15,13 @@ def test_area_by_hand():
     assert area == pytest.approx(2.5028, abs=1e-4)
 
 
+def test_model_scale_by_hand():
+    # sky130 nfet, 2 um by 1 um: (0.064 + 0.992) (0.245 / 2 + 0.965) (0.056 / 2 + 0.999) = 1.056 * 1.0875 * 1.027 = 1.1794
+    assert sizing.model_scale("sky130", "nmos", 2.0, 1.0) == pytest.approx(1.1794, abs=1e-4)
+    assert sizing.model_scale("sky130", "pmos", 2.0, 1.0) == 1.0
+    assert sizing.model_scale("sg13g2", "nmos", 2.0, 1.0) == 1.0
+
+
 def test_kit_by_name():
     assert sizing.pair_area_um2("sg13g2", 3.0) == pytest.approx(2 * (3.9 / 3.0) ** 2)
     assert sizing.pair_area_um2("sg13g2", 3.0, kind="pmos") == pytest.approx(2 * (2.2 / 3.0) ** 2)
@@ -26,8 +33,10 @@ def test_inverse(kit_name, kind):
     kit = kits.load(kit_name)
     for sigma in (0.5, 3.0, 12.0):
         area = sizing.pair_area_um2(kit, sigma, kind)
-        assert sizing.pair_offset_mv(kit, area, 1.0, kind=kind) == pytest.approx(sigma)
-        assert sizing.pair_offset_mv(kit, area / 4, 0.5, m=8, kind=kind) == pytest.approx(sigma)
+        scale = sizing.model_scale(kit, kind, area, 1.0)
+        assert sizing.pair_offset_mv(kit, area, 1.0, kind=kind) / scale == pytest.approx(sigma)
+        scale = sizing.model_scale(kit, kind, area / 4, 0.5)
+        assert sizing.pair_offset_mv(kit, area / 4, 0.5, m=8, kind=kind) / scale == pytest.approx(sigma)
 
 
 @pytest.mark.parametrize("sigma", [0, -1.0, math.nan])

@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import shutil
 import sys
 import time
 
@@ -48,7 +49,9 @@ def build(kit_name, out=BUILD):
             print(f"{kit.name}: {cell} has no layout for this kit yet", flush=True)
             continue
         started = time.monotonic()
-        path = module.build(kit.name, folder / cell)
+        drawn = module.build(kit.name, folder / cell / "magic")
+        path = folder / cell / f"{cell}.gds"
+        shutil.copyfile(drawn, path)
         print(f"{kit.name}: drew {path.relative_to(ROOT)} in {time.monotonic() - started:.1f} s", flush=True)
 
 

@@ -1,5 +1,6 @@
 """Cell and bench netlists"""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -20,14 +21,14 @@ def _card(kit):
     form = kit["netlist"]
 
     def mos(name, kind, drain, gate, source, body, size):
+        """One card, or one card a unit where size has m units, so that every unit draws its own mismatch."""
         unit, fingers = form["unit"], form["fingers"]
-        words = [f"{form['prefix']}{name}", drain, gate, source, body, kit.device(kind)["model"],
-                 f"w={_number(size['w'])}{unit}", f"l={_number(size['l'])}{unit}"]
+        words = [drain, gate, source, body, kit.device(kind)["model"], f"w={_number(size['w'])}{unit}", f"l={_number(size['l'])}{unit}"]
         if size.get("nf", 1) != 1:
             words.append(f"{fingers}={size['nf']}")
-        if size.get("m", 1) != 1:
-            words.append(f"m={size['m']}")
-        return " ".join(words)
+        count = size.get("m", 1)
+        names = [f"{form['prefix']}{name}"] if count == 1 else [f"{form['prefix']}{name}_{index}" for index in range(1, count + 1)]
+        return "\n".join(" ".join([one, *words]) for one in names)
 
     return mos
 
@@ -94,5 +95,6 @@ def transistors(text, kit_name):
             "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
             "w": _value(settings["w"], unit), "l": _value(settings["l"], unit),
             "m": int(_value(settings["m"], "")) if "m" in settings else 1,
+            "unit_of": words[0][len(kit["netlist"]["prefix"]):].rsplit("_", 1)[0] if re.search(r"_\d+$", words[0]) else "",
         })
     return found

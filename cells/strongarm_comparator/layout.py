@@ -4,7 +4,7 @@ from pathlib import Path
 
 from tubcap import kits, netlist
 from tubcap.layout import devices, guard, pair, route, row
-from tubcap.layout.magic import UNIT, Box, Script, run, snap
+from tubcap.layout.magic import UNIT, Box, Script, fresh, run, snap
 
 CELL = "strongarm_comparator"
 KITS = ("sky130",)
@@ -17,8 +17,8 @@ PMOS = ["MLPN", "MLPP", "MRLP", "MRLN", "MRXP", "MRXN", "MISP", "MIRP", "MHQP1",
 TRACKS = ["VDD", "VSS", "CLK", "INP", "INN", "CMP"]
 
 
-def drawn(card, name=None):
-    return devices.Device(name or card["name"], card["kind"], card["w"], card["l"], card["drain"], card["gate"], card["source"], card["body"])
+def drawn(card):
+    return devices.Device(card["name"], card["kind"], card["w"], card["l"], card["drain"], card["gate"], card["source"], card["body"])
 
 
 def expand(names, cards):
@@ -26,7 +26,8 @@ def expand(names, cards):
     found = []
     for name in names:
         if name == "PAIR":
-            found += pair.units(cards["MINP"], cards["MINN"], "VSS", drawn)
+            sides = [[card for card in cards.values() if card["unit_of"] == side] for side in ("MINP", "MINN")]
+            found += pair.units(*sides, "VSS", drawn)
         else:
             found.append(drawn(cards[name]))
     return found
@@ -36,11 +37,11 @@ def build(kit_name, folder):
     kit = kits.load(kit_name)
     if kit.name not in KITS:
         raise ValueError(f"{CELL} has no layout for kit {kit.name} yet")
-    folder = Path(folder)
+    folder = fresh(folder)
     cards = {card["name"]: card for card in netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)}
     rings = {ring.name: ring for ring in guard.declared(HERE / "guards.toml")}
     groups = [expand(NMOS, cards), expand(PMOS, cards)]
-    if missing := set(cards) - {device.name.split("_")[0] for group in groups for device in group}:
+    if missing := set(cards) - {device.name for group in groups for device in group}:
         raise ValueError(f"devices not placed: {sorted(missing)}")
     shapes = devices.generate(kit, [device for group in groups for device in group], folder)
 

@@ -4,7 +4,7 @@ import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .magic import Box, Script, merged, read_mag, run
+from .magic import Box, Script, fresh, merged, read_mag, run
 
 # Generator settings: no guard ring of its own, gate contact below, metal 1 over source and drain
 OPTIONS = "nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100"
@@ -59,11 +59,14 @@ def generate(kit, devices, folder):
         script.add(f"magic::gencell {generator} device{index} w {w} l {l} {OPTIONS}")
         script.add(f"puts \"GENERATED {index} [instance list celldef device{index}]\"")
     script.add("writeall force")
-    output = run(kit, script, folder, "generate")
-    made = dict(line.split()[1:3] for line in output.splitlines() if line.startswith("GENERATED "))
+    scratch = fresh(folder / "generator")
+    output = run(kit, script, scratch, "generate")
+    made = {words[1]: words[2] for words in (line.split() + [""] for line in output.splitlines() if line.startswith("GENERATED "))}
     shapes = {}
     for index, key in enumerate(keys):
-        generated = folder / f"{made[str(index)]}.mag"
+        if not made.get(str(index)):
+            raise ValueError(f"the generator made no cell for {key}; see {scratch / 'generate.log'}")
+        generated = scratch / f"{made[str(index)]}.mag"
         named = folder / f"{cell_name(kit, key)}.mag"
         named.write_text(generated.read_text())
         shapes[key] = measure(named, key[0])

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,6 +91,15 @@ class Script:
 
     def text(self):
         return "\n".join(self.lines + ["quit -noprompt", ""])
+
+
+def fresh(folder):
+    """An empty build folder, so that Magic reads no cell of an earlier run."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
 
 
 def run(kit, script, folder, name="magic"):

@@ -4,27 +4,21 @@ from dataclasses import replace
 
 
 def interleave(first, second):
-    """Unit order A B B A, repeated for more units, so both sides share one centroid."""
-    if first.get("m", 1) != second.get("m", 1) or first["m"] % 2:
-        raise ValueError(f"{first['name']} and {second['name']} need the same even number of units")
+    """Units in the order A B B A, then B A A B, so both sides share one centroid."""
+    if len(first) != len(second) or len(first) % 2:
+        raise ValueError(f"the pair needs the same even number of units on each side, not {len(first)} and {len(second)}")
     order = []
-    for index in range(first["m"] // 2):
-        order += [first, second, second, first] if index % 2 == 0 else [second, first, first, second]
+    for index in range(len(first) // 2):
+        a, b = first[2 * index: 2 * index + 2], second[2 * index: 2 * index + 2]
+        order += [a[0], b[0], b[1], a[1]] if index % 2 == 0 else [b[0], a[0], a[1], b[1]]
     return order
 
 
 def units(first, second, dummy_net, make):
-    """The pair's devices in drawing order, with one dummy at each end on dummy_net.
+    """The pair's unit devices in drawing order, with one dummy at each end on dummy_net.
 
-    make(card, name) turns a netlist card into a drawn device.
+    first and second are the unit cards of each side; make(card) turns a card into a drawn device.
     """
-    order = interleave(first, second)
-    drawn, count = [], {}
-    for card in order:
-        count[card["name"]] = count.get(card["name"], 0) + 1
-        drawn.append(make(card, f"{card['name']}_{count[card['name']]}"))
-    ends = []
-    for side in ("left", "right"):
-        dummy = replace(drawn[0], name=f"DUMMY_{first['name']}_{side}", drain=dummy_net, gate=dummy_net, source=dummy_net)
-        ends.append(dummy)
+    drawn = [make(card) for card in interleave(first, second)]
+    ends = [replace(drawn[0], name=f"DUMMY_{side}", drain=dummy_net, gate=dummy_net, source=dummy_net) for side in ("LEFT", "RIGHT")]
     return [ends[0], *drawn, ends[1]]
