@@ -11,10 +11,10 @@ STANDIN = ROOT / "tests" / "cases" / "comparator_standin.sp"
 FIGURES = ("offset_mv", "kickback_mv", "hold_errors")
 
 
-def standin(folder, offset_mv, holds=True):
+def standin(folder, offset_mv, holds=True, kick_ff=0.0):
     """The stand-in comparator with its planted offset, as a cell netlist."""
     path = folder / "standin.sp"
-    path.write_text(f".param planted_offset={offset_mv / 1000} planted_hold={int(holds)}\n" + STANDIN.read_text())
+    path.write_text(f".param planted_offset={offset_mv / 1000} planted_hold={int(holds)} planted_kick={kick_ff * 1e-15}\n" + STANDIN.read_text())
     return path
 
 
@@ -53,6 +53,15 @@ def test_planted_offset(tmp_path, kit_name, planted):
     assert figures["hold_errors"] == 0
     assert 0 <= figures["kickback_mv"] < 0.01
     assert sorted(line.split()[0] for line in printed(tmp_path)) == sorted(FIGURES)
+
+
+@pytest.mark.parametrize("kit_name", kits.names())
+def test_planted_kickback(tmp_path, kit_name):
+    # A CLK edge of vdd through 10 fF onto 1 pF, far faster than the 10 ns of the 10 kohm source: vdd * 10f / 1.01p
+    expected = kits.load(kit_name).vdd * 10e-15 / 1.01e-12 * 1000
+    figures = run(tmp_path, standin(tmp_path, 3.0, kick_ff=10.0), kit_name, corner=None)
+    print(f"kickback {figures['kickback_mv']:.3f} mV against {expected:.3f} mV by hand")
+    assert figures["kickback_mv"] == pytest.approx(expected, rel=0.02)
 
 
 @pytest.mark.parametrize("planted", [61.0, -61.0, 500.0])

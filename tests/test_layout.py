@@ -76,12 +76,12 @@ def test_columns_too_close():
     route.check_columns([route.Pin("a", 0.0, 0.0, "up"), route.Pin("b", 0.1, 0.0, "down")], 0.44)
 
 
-def card(name, m):
-    return {"name": name, "m": m}
+def cards(name, count):
+    return [{"name": f"{name}_{index}"} for index in range(1, count + 1)]
 
 
 def test_interleave_common_centroid():
-    order = [one["name"] for one in pair.interleave(card("A", 4), card("B", 4))]
+    order = [one["name"][0] for one in pair.interleave(cards("A", 4), cards("B", 4))]
     assert order == ["A", "B", "B", "A", "B", "A", "A", "B"]
     for name in "AB":
         assert sum(index for index, one in enumerate(order) if one == name) / 4 == 3.5
@@ -90,7 +90,18 @@ def test_interleave_common_centroid():
 @pytest.mark.parametrize("sizes", [(2, 4), (4, 2), (3, 3)])
 def test_interleave_refuses_unequal_or_odd(sizes):
     with pytest.raises(ValueError):
-        pair.interleave(card("A", sizes[0]), card("B", sizes[1]))
+        pair.interleave(cards("A", sizes[0]), cards("B", sizes[1]))
+
+
+def test_pair_units_with_dummies():
+    from tubcap.layout.devices import Device
+
+    def make(card):
+        return Device(card["name"], "nmos", 4.0, 1.0, "d", "g", "s", "b")
+
+    drawn = pair.units(cards("A", 2), cards("B", 2), "VSS", make)
+    assert [one.name for one in drawn] == ["DUMMY_LEFT", "A_1", "B_1", "B_2", "A_2", "DUMMY_RIGHT"]
+    assert {drawn[0].drain, drawn[0].gate, drawn[0].source} == {"VSS"}
 
 
 def test_layout_refuses_kit_without_recipe():

@@ -1,5 +1,6 @@
 * Behavioural stand-in for the StrongARM comparator
-* Needs .param planted_offset (volts, V(INP)-V(INN) at the flip) and planted_hold (1 holds CMP in reset, 0 drops it)
+* Needs .param planted_offset (volts, V(INP)-V(INN) at the flip), planted_hold (1 holds CMP in reset, 0 drops it)
+* and planted_kick (farads from CLK to INP)
 .subckt strongarm_comparator CLK INP INN CMP VDD VSS
 
 * decide with a planted offset
@@ -12,4 +13,7 @@ Rkeep held VSS 1e12
 
 * drive CMP, dropped in reset unless the stand-in holds
 Bout CMP VSS V = V(held,VSS) * ({planted_hold} + (1 - {planted_hold}) * 0.5 * (1 + tanh((V(CLK,VSS) - 0.5 * V(VDD,VSS)) / 20e-3)))
+
+* couple CLK onto INP alone
+Ckick CLK INP {planted_kick}
 .ends strongarm_comparator
