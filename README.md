@@ -33,6 +33,31 @@ Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is s
 
 A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints.
 
+## Cells
+
+Only the comparator is built so far. The other cells of the front end are rows of `signoff/pending`.
+
+### strongarm_comparator
+
+A StrongARM latch decides the sign of `V(INP) - V(INN)` while `CLK` is high, and its reset devices precharge every inner node while `CLK` is low. Two inverters turn the latch nodes into set and reset pulses, which are both low in reset, and a NOR latch holds `CMP` from one decision to the next. A control unit can therefore read `CMP` at any time before the next strobe.
+
+| Port | Direction | Function |
+|---|---|---|
+| `CLK` | input | Low for reset, rising edge strobes |
+| `INP`, `INN` | input | Held differential residue |
+| `CMP` | output | High when `V(INP) > V(INN)`, held until the next decision |
+| `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+
+The input pair is drawn as a common-centroid pair of four units in the order A B B A, with a dummy at each end. Each unit is a card of its own in the schematic, so every unit draws its own mismatch in simulation as it does after extraction. On SKY130 the NMOS sit in isolated p-well over deep n-well, inside an n-well ring tied to `VDD`, and a substrate ring tied to `VSS` encloses the whole cell. The rings are declared in `cells/strongarm_comparator/guards.toml`, which the layout recipe reads.
+
+The `comparator` bench finds the offset by bisection over 14 strobes in one run, which is one mismatch sample. It drives each input through 10 kΩ with 1 pF at the pin, as the sample-and-hold does, and reports the largest input disturbance as the kickback. It also counts the strobes after which `CMP` did not hold through reset.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | `V(INP) - V(INN)` at which the decision flips |
+| `kickback_mv` | Largest disturbance of either input over a strobe |
+| `hold_errors` | Strobes after which `CMP` changed during reset |
+
 ## Outputs
 
 Everything that the build and the sign-off write goes under `build/`, and none of it is committed.
@@ -43,18 +68,18 @@ Everything that the build and the sign-off write goes under `build/`, and none o
 | `build/KIT/` | Rendered cell netlists and benches |
 | `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
 
-`signoff` also leaves `spec/table.md` and `spec/values.csv`, from which the datasheet is written.
+Each sign-off run also leaves its table of rows and values in `build/signoff/NAME/spec/` (`table.md` and `values.csv`).
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `tubcap/` | The library: kits, sizing, netlist, layout, checks, model and views |
+| `tubcap/` | The library: kit descriptions, sizing, netlist rendering, layout primitives, bench runs and the build |
 | `cells/` | One folder per cell with its template, layout recipe, guard declaration and per-kit sizes |
 | `benches/` | Bench templates and their measurement scripts |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
-| `doc/` | User guide, datasheet and the design review table (`design_review.rst`) |
+| `doc/` | The design review table (`design_review.rst`) |
 | `Makefile` | `make`, `make test` and the developers' targets |
 | `.ci/run` | The CI script, which installs what it uses and runs `make` and `make test` |
 
