@@ -13,7 +13,7 @@ test: all
 	$(PYTHON) -m pytest
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run -v $$config || status=1; \
 	done; exit $$status
 
 # Copy the locked limits; for developers, CI uses the committed copies

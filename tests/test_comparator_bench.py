@@ -11,10 +11,10 @@ STANDIN = ROOT / "tests" / "cases" / "comparator_standin.sp"
 FIGURES = ("offset_mv", "kickback_mv", "hold_errors")
 
 
-def standin(folder, offset_mv, holds=True, kick_ff=0.0):
+def standin(folder, offset_mv, holds=True, kick_ff=0.0, sense=1):
     """The stand-in comparator with its planted offset, as a cell netlist."""
     path = folder / "standin.sp"
-    path.write_text(f".param planted_offset={offset_mv / 1000} planted_hold={int(holds)} planted_kick={kick_ff * 1e-15}\n" + STANDIN.read_text())
+    path.write_text(f".param planted_offset={offset_mv / 1000} planted_hold={int(holds)} planted_kick={kick_ff * 1e-15} planted_sense={sense}\n" + STANDIN.read_text())
     return path
 
 
@@ -68,7 +68,14 @@ def test_planted_kickback(tmp_path, kit_name):
 def test_offset_out_of_range(tmp_path, planted):
     figures = run(tmp_path, standin(tmp_path, planted), corner=None)
     assert not math.isfinite(figures["offset_mv"])
+    assert not math.isfinite(figures["hold_errors"])
     assert len(printed(tmp_path)) == 3
+
+
+def test_inverted_sense(tmp_path):
+    figures = run(tmp_path, standin(tmp_path, 3.0, sense=-1), corner=None)
+    assert not math.isfinite(figures["offset_mv"])
+    assert not math.isfinite(figures["hold_errors"])
 
 
 def test_output_lost_in_reset(tmp_path):

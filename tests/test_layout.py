@@ -130,3 +130,12 @@ def test_comparator_layout(tmp_path):
     assert {"CLK", "INP", "INN", "CMP", "VDD", "VSS"} <= labels
     deep_nwell = top.begin_shapes_rec(layout.layer(64, 18))
     assert not deep_nwell.at_end(), "the comparator's NMOS must sit in deep n-well"
+
+
+@pytest.mark.parametrize("name", ["comparator_rings_without_tail.toml", "comparator_rings_tail_twice.toml"])
+def test_comparator_devices_in_one_ring_each(tmp_path, name):
+    from tubcap import build
+
+    module = build.recipe("strongarm_comparator")
+    with pytest.raises(ValueError, match="MTAIL must lie in exactly one ring"):
+        module.build("sky130", tmp_path, guards=CASES / name)

@@ -1,10 +1,10 @@
 * Behavioural stand-in for the StrongARM comparator
 * Needs .param planted_offset (volts, V(INP)-V(INN) at the flip), planted_hold (1 holds CMP in reset, 0 drops it)
-* and planted_kick (farads from CLK to INP)
+* planted_kick (farads from CLK to INP) and planted_sense (1, or -1 for an inverted CMP)
 .subckt strongarm_comparator CLK INP INN CMP VDD VSS
 
 * decide with a planted offset
-Bdecide raw VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(INP,INN) - {planted_offset}) / 1e-6))
+Bdecide raw VSS V = V(VDD,VSS) * 0.5 * (1 + tanh({planted_sense} * (V(INP,INN) - {planted_offset}) / 1e-6))
 
 * track while CLK is high, hold while it is low
 Bsample held VSS I = 10e-3 * V(held,raw) * 0.5 * (1 + tanh((V(CLK,VSS) - 0.5 * V(VDD,VSS)) / 20e-3))

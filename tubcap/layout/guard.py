@@ -62,13 +62,6 @@ def tap_ring(script, kit, inner, kind):
     return inner.grown(width)
 
 
-def metal_track(inner, width, kit):
-    """The metal 1 of a tap ring whose inner edge is inner, for the via that ties it to its net."""
-    strip = kit["ring"]["m1"]
-    middle = inner.grown(width / 2)
-    return middle.grown(strip / 2)
-
-
 def deep_nwell_ring(script, kit, inner):
     """A p-tap ring in isolated p-well, the deep n-well under it, and the n-well ring with its n-tap on the deep n-well's edge.
 
@@ -85,3 +78,41 @@ def deep_nwell_ring(script, kit, inner):
     tap_inner = hole.grown((well_outer.x1 - hole.x1 - rule["tap_width"]) / 2)
     tap_ring(script, kit, tap_inner, "ntap")
     return inner, tap_inner, well_outer
+
+
+def thickness(kit, kind):
+    """How far a ring's outer box lies beyond its inner box."""
+    rule = kit["ring"]
+    return {"ptap": rule["tap_width"], "ntap": rule["tap_width"] + rule["well_over_tap"],
+            "deep_nwell": rule["tap_width"] + rule["tap_to_well"] + rule["nwell_inside_isolation"] + rule["nwell_over_isolation"]}[kind]
+
+
+def wells_join(before, after):
+    """Rings whose outer n-wells overlap rather than keep the n-well spacing."""
+    return before in ("ntap", "deep_nwell") and after in ("ntap", "deep_nwell")
+
+
+def next_inner_x(kit, before, outer, after):
+    """The left edge of the next ring's inner box, beside a ring of kind before whose outer box is outer."""
+    rule = kit["ring"]
+    if wells_join(before, after):
+        return outer.x1 - rule["well_overlap"] + thickness(kit, after)
+    return outer.x1 + rule["tap_to_well"] + thickness(kit, after)
+
+
+def corner(inner, kit):
+    """The top-left corner of a tap ring's metal, where a via ties it to its net."""
+    half = kit["ring"]["tap_width"] / 2
+    return inner.x0 - half, inner.y1 + half
+
+
+def draw(script, kit, ring, inner):
+    """Draw a declared ring around inner: (its outer box, [(net, x, y)] of the vias that tie it)."""
+    if ring.kind == "deep_nwell":
+        ptap_inner, ntap_inner, outer = deep_nwell_ring(script, kit, inner)
+        return outer, [(ring.net, *corner(ptap_inner, kit)), (ring.well_net, *corner(ntap_inner, kit))]
+    outer = tap_ring(script, kit, inner, ring.kind)
+    if ring.kind == "ntap":
+        outer = outer.grown(kit["ring"]["well_over_tap"])
+        script.paint(kit["layers"]["nwell"], outer)
+    return outer, [(ring.net, *corner(inner, kit))]

@@ -53,7 +53,7 @@ def pack(spans, clearance):
     return found
 
 
-def route(script, kit, pins, top, bottom, right, order=()):
+def route(script, kit, pins, top, bottom, right):
     """Join every net's pins with metal 2 columns and metal 3 tracks.
 
     Tracks of nets with pins going up lie from y = top upwards, the others from y = bottom downwards.
@@ -61,8 +61,7 @@ def route(script, kit, pins, top, bottom, right, order=()):
     """
     rule = kit["route"]
     check_columns(pins, rule["column_pitch"])
-    nets = list(dict.fromkeys([*order, *(pin.net for pin in pins)]))
-    nets = [net for net in nets if any(pin.net == net for pin in pins)]
+    nets = list(dict.fromkeys(pin.net for pin in pins))
     upper = [net for net in nets if any(pin.net == net and pin.side == "up" for pin in pins)]
     lower = [net for net in nets if any(pin.net == net and pin.side == "down" for pin in pins)]
     both = [net for net in nets if net in upper and net in lower]
