@@ -1,5 +1,6 @@
 """StrongARM comparator layout"""
 
+from dataclasses import replace
 from pathlib import Path
 
 from tubcap import kits, netlist
@@ -11,29 +12,46 @@ KITS = ("sky130",)
 HERE = Path(__file__).resolve().parent
 PORTS = ["CLK", "INP", "INN", "CMP", "VDD", "VSS"]
 
-# Drawing order, left to right inside each ring
-ORDER = ["MTAIL", "PAIR", "MLNP", "MLNN", "MISN", "MIRN", "MHQN1", "MHQN2", "MHBN1", "MHBN2",
-         "MLPN", "MLPP", "MRLP", "MRLN", "MRXP", "MRXN", "MISP", "MIRP", "MHQP1", "MHQP2", "MHBP1", "MHBP2"]
+# Drawing order, mirrored about the middle of the cell
+ORDER = ["MHBP2", "MHBP1", "MISP", "MRXP", "MRLP", "MLPP",
+         "MHBN2", "MHBN1", "MISN", "MLNP", "PAIR", "MLNN", "MIRN", "MHQN1", "MHQN2",
+         "MLPN", "MRLN", "MRXN", "MIRP", "MHQP1", "MHQP2"]
 PAIR = ("MINP", "MINN")
+TAIL = "MTAIL"
+
+# Nets drawn as each other's mirror image; the pair's own nets stay out, since A B B A is its own image
+MIRRORED = {"latp": "latn", "set": "rst", "cmpb": "CMP", "norb": "norq"}
+LOOSE = ("xp", "xn", "INP", "INN")
+
+# Ring ties, on the outer top corners of the side rings and on both of the middle ones
+TIES = {"pmos_set_side": ("left",), "pmos_reset_side": ("right",)}
 
 
 def drawn(card):
     return devices.Device(card["name"], card["kind"], card["w"], card["l"], card["drain"], card["gate"], card["source"], card["body"])
 
 
+def units_of(cards, name):
+    return [card for card in cards.values() if card["unit_of"] == name] or [cards[name]]
+
+
 def expand(cards):
     """Every device in drawing order with the schematic name that a ring declaration uses for it.
 
-    The input pair becomes its common-centroid units, and its dummies count as part of it.
+    The input pair becomes its common-centroid units with the tail's units between them, and its
+    dummies count as part of it.
     """
     found = []
     for name in ORDER:
         if name == "PAIR":
-            sides = [[card for card in cards.values() if card["unit_of"] == side] for side in PAIR]
-            units = pair.units(*sides, "VSS", drawn)
-            found += [(PAIR[0] if unit.name.startswith("DUMMY") else unit.name.rsplit("_", 1)[0], unit) for unit in units]
+            tail = [(TAIL, drawn(card)) for card in units_of(cards, TAIL)]
+            sides = [units_of(cards, side) for side in PAIR]
+            drawn_units = pair.units(*sides, "VSS", drawn, [device for _, device in tail])
+            for unit in drawn_units:
+                owner = PAIR[0] if unit.name.startswith("DUMMY") else TAIL if unit.name.startswith(TAIL) else unit.name.rsplit("_", 1)[0]
+                found.append((owner, unit))
         else:
-            found.append((name, drawn(cards[name])))
+            found += [(name, drawn(card)) for card in units_of(cards, name)]
     if missing := set(cards) - {device.name for _, device in found}:
         raise ValueError(f"devices not placed: {sorted(missing)}")
     return found
@@ -67,7 +85,7 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         if before:
             x = guard.next_inner_x(kit, before.kind, outers[before.name], ring.kind) + spacing
         inside = row.place([device for name, device in ordered if name in ring.encloses], shapes, snap(x), gap)
-        outers[ring.name], found = guard.draw(script, kit, ring, row.outline(inside).grown(spacing))
+        outers[ring.name], found = guard.draw(script, kit, ring, row.outline(inside).grown(spacing), TIES.get(ring.name, ("left", "right")))
         ties += found
         placed += inside
         before = ring
@@ -77,9 +95,14 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         inner = outers[ring.encloses[0]]
         for name in ring.encloses[1:]:
             inner = inner.union(outers[name])
-        outers[ring.name], found = guard.draw(script, kit, ring, inner.grown(spacing))
+        outers[ring.name], found = guard.draw(script, kit, ring, inner.grown(spacing), TIES.get(ring.name, ("left", "right")))
         ties += found
     outer = outers[around_rings[-1].name] if around_rings else outers[before.name]
+
+    # mirror the devices right of the middle, so that drain and source swap sides
+    axis = outer.cx
+    placed = [row.Placed(replace(one.device, drain=one.device.source, source=one.device.drain), one.shape, one.x, one.y)
+              if one.box.cx > axis + 1e-6 else one for one in placed]
 
     # route every terminal and ring tie through the channels above and below
     pins = [route.Pin(net, x, y, "up") for net, x, y in ties]
@@ -87,7 +110,8 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         pins += one.pins(kit)
     pins = [route.Pin(pin.net, snap(pin.x), snap(pin.y), pin.side) for pin in pins]
     channel = kit["route"]["channel_gap"]
-    tracks = route.route(script, kit, pins, snap(outer.y1 + channel), snap(outer.y0 - channel), snap(outer.x1))
+    mirror = route.Mirror(axis, MIRRORED | {value: key for key, value in MIRRORED.items()}, LOOSE)
+    tracks = route.route(script, kit, pins, snap(outer.y1 + channel), snap(outer.y0 - channel), snap(outer.x1), mirror)
 
     # label the ports on their tracks
     for index, port in enumerate(PORTS, start=1):

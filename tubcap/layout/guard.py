@@ -100,19 +100,21 @@ def next_inner_x(kit, before, outer, after):
     return outer.x1 + rule["tap_to_well"] + thickness(kit, after)
 
 
-def corner(inner, kit):
-    """The top-left corner of a tap ring's metal, where a via ties it to its net."""
+def corners(inner, kit, sides):
+    """Top corners of a tap ring's metal, where vias tie it to its net: "left", "right" or both."""
     half = kit["ring"]["tap_width"] / 2
-    return inner.x0 - half, inner.y1 + half
+    places = {"left": (inner.x0 - half, inner.y1 + half), "right": (inner.x1 + half, inner.y1 + half)}
+    return [places[side] for side in sides]
 
 
-def draw(script, kit, ring, inner):
+def draw(script, kit, ring, inner, ties=("left",)):
     """Draw a declared ring around inner: (its outer box, [(net, x, y)] of the vias that tie it)."""
     if ring.kind == "deep_nwell":
         ptap_inner, ntap_inner, outer = deep_nwell_ring(script, kit, inner)
-        return outer, [(ring.net, *corner(ptap_inner, kit)), (ring.well_net, *corner(ntap_inner, kit))]
+        return outer, [(ring.net, *place) for place in corners(ptap_inner, kit, ties)] + \
+            [(ring.well_net, *place) for place in corners(ntap_inner, kit, ties)]
     outer = tap_ring(script, kit, inner, ring.kind)
     if ring.kind == "ntap":
         outer = outer.grown(kit["ring"]["well_over_tap"])
         script.paint(kit["layers"]["nwell"], outer)
-    return outer, [(ring.net, *corner(inner, kit))]
+    return outer, [(ring.net, *place) for place in corners(inner, kit, ties)]

@@ -14,11 +14,14 @@ def interleave(first, second):
     return order
 
 
-def units(first, second, dummy_net, make):
+def units(first, second, dummy_net, make, center=()):
     """The pair's unit devices in drawing order, with one dummy at each end on dummy_net.
 
     first and second are the unit cards of each side; make(card) turns a card into a drawn device.
+    The devices in center, such as the tail, go between the two middle units.
     """
     drawn = [make(card) for card in interleave(first, second)]
+    middle = len(drawn) // 2
+    drawn = drawn[:middle] + list(center) + drawn[middle:]
     ends = [replace(drawn[0], name=f"DUMMY_{side}", drain=dummy_net, gate=dummy_net, source=dummy_net) for side in ("LEFT", "RIGHT")]
     return [ends[0], *drawn, ends[1]]

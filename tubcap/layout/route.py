@@ -53,23 +53,96 @@ def pack(spans, clearance):
     return found
 
 
-def route(script, kit, pins, top, bottom, right):
+@dataclass
+class Mirror:
+    """Mirror symmetry about x = axis, with each net of pairs drawn as the mirror image of its partner.
+
+    Nets in loose are left out of the symmetry, such as those of a common-centroid pair, which is its own image.
+    """
+
+    axis: float
+    pairs: dict
+    loose: tuple = ()
+
+    def of(self, net):
+        return self.pairs.get(net, net)
+
+    def check(self, pins):
+        """Every pin but those of loose nets must have its mirror image on the partner net."""
+        spots = {(round(pin.x, 3), round(pin.y, 3), pin.side, pin.net) for pin in pins}
+        for pin in pins:
+            if pin.net in self.loose:
+                continue
+            image = (round(2 * self.axis - pin.x, 3), round(pin.y, 3), pin.side, self.of(pin.net))
+            if image not in spots:
+                raise ValueError(f"the {pin.side} pin of {pin.net} at x = {pin.x:.3f} has no mirror image on {image[3]} at x = {image[0]:.3f}")
+
+
+def _rows(spans, clearance, mirror):
+    """{net: track index}, packed from the left edge, or with a mirror in an order that loads partners alike.
+
+    With a mirror, the nets that are their own image (and partners whose spans lie apart, which share a
+    row) come first, nearest the devices, so that both columns of every pair cross them. Each pair then
+    takes two adjacent rows with a free row beyond, so that each partner has the other and one free row
+    for neighbours.
+    """
+    if mirror is None:
+        return pack(spans, clearance)
+    singles, pairs = [], []
+    for net in sorted(spans):
+        partner = mirror.of(net)
+        if partner == net or net in mirror.loose:
+            singles.append([net])
+        elif partner in spans and sum(spans[net]) / len(spans[net]) < mirror.axis:
+            apart = max(spans[net]) + clearance <= min(spans[partner])
+            (singles if apart else pairs).append([net, partner] if apart else (net, partner))
+        elif partner not in spans:
+            raise ValueError(f"{net} has a track in this channel and its partner {partner} has none")
+    found = {net: index for index, nets in enumerate(singles) for net in nets}
+    for number, (left, right) in enumerate(pairs):
+        found[left] = len(singles) + 3 * number
+        found[right] = len(singles) + 3 * number + 1
+    return found
+
+
+def route(script, kit, pins, top, bottom, right, mirror=None):
     """Join every net's pins with metal 2 columns and metal 3 tracks.
 
     Tracks of nets with pins going up lie from y = top upwards, the others from y = bottom downwards.
-    A net with pins both ways gets a column of its own right of x = right. Returns {net: track boxes}.
+    A net with pins both ways gets a column of its own right of x = right. With a mirror, a net whose pins
+    lie left of the axis gets the mirror image of its partner's column, and a net that is its own mirror
+    image gets a column on each side.
+    Returns {net: track boxes}.
     """
     rule = kit["route"]
     check_columns(pins, rule["column_pitch"])
+    if mirror:
+        mirror.check(pins)
     nets = list(dict.fromkeys(pin.net for pin in pins))
     upper = [net for net in nets if any(pin.net == net and pin.side == "up" for pin in pins)]
     lower = [net for net in nets if any(pin.net == net and pin.side == "down" for pin in pins)]
     both = [net for net in nets if net in upper and net in lower]
-    joins = {net: right + rule["column_pitch"] * (index + 1) for index, net in enumerate(both)}
+
+    # place the columns that join a net's two tracks
+    joins = {}
+    if mirror is None:
+        joins = {net: [right + rule["column_pitch"] * (index + 1)] for index, net in enumerate(both)}
+    else:
+        index = 0
+        for net in sorted(both):
+            xs = [pin.x for pin in pins if pin.net == net]
+            if net in mirror.loose:
+                raise ValueError(f"{net} is left out of the symmetry and needs a column to join its tracks")
+            if mirror.of(net) == net or sum(xs) / len(xs) > mirror.axis:
+                x = right + rule["column_pitch"] * (index + 1)
+                joins.setdefault(net, []).append(x)
+                joins.setdefault(mirror.of(net), []).append(2 * mirror.axis - x)
+                index += 1
+
     track_y = {}
     for side, chosen, start, sense in (("up", upper, top, 1), ("down", lower, bottom, -1)):
-        spans = {net: [pin.x for pin in pins if pin.net == net and pin.side == side] + ([joins[net]] if net in joins else []) for net in chosen}
-        for net, index in pack(spans, rule["track_least"] + rule["track_pitch"]).items():
+        spans = {net: [pin.x for pin in pins if pin.net == net and pin.side == side] + joins.get(net, []) for net in chosen}
+        for net, index in _rows(spans, rule["track_least"] + rule["track_pitch"], mirror).items():
             track_y[side, net] = start + sense * (rule["track_width"] / 2 + index * rule["track_pitch"])
 
     # drop each pin to its track
@@ -83,14 +156,15 @@ def route(script, kit, pins, top, bottom, right):
         columns.setdefault((pin.side, pin.net), []).append(pin.x)
 
     # join the two tracks of a net that has both
-    for net, x in joins.items():
+    for net, xs in joins.items():
         low, high = track_y["down", net], track_y["up", net]
         half = rule["column"] / 2
-        script.paint(kit["layers"]["m2"], Box(x - half, low, x + half, high))
-        _via2(script, kit, x, low)
-        _via2(script, kit, x, high)
-        columns["down", net].append(x)
-        columns["up", net].append(x)
+        for x in xs:
+            script.paint(kit["layers"]["m2"], Box(x - half, low, x + half, high))
+            _via2(script, kit, x, low)
+            _via2(script, kit, x, high)
+            columns["down", net].append(x)
+            columns["up", net].append(x)
 
     # lay the tracks
     tracks = {}
