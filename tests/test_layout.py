@@ -52,8 +52,9 @@ def test_ring_declarations_refused(name):
 
 def test_comparator_ring_declaration():
     rings = guard.declared(ROOT / "cells" / "strongarm_comparator" / "guards.toml")
-    assert [ring.kind for ring in rings] == ["deep_nwell", "ntap", "ptap"]
-    assert rings[0].well_net == "VDD" and rings[0].net == "VSS"
+    assert [ring.kind for ring in rings] == ["ntap", "deep_nwell", "ntap", "ptap"]
+    assert rings[1].well_net == "VDD" and rings[1].net == "VSS"
+    assert rings[3].encloses == [ring.name for ring in rings[:3]]
 
 
 def test_pack_shares_tracks_only_when_apart():
@@ -139,3 +140,59 @@ def test_comparator_devices_in_one_ring_each(tmp_path, name):
     module = build.recipe("strongarm_comparator")
     with pytest.raises(ValueError, match="MTAIL must lie in exactly one ring"):
         module.build("sky130", tmp_path, guards=CASES / name)
+
+
+def test_pair_units_around_the_tail():
+    from tubcap.layout.devices import Device
+
+    def make(card):
+        return Device(card["name"], "nmos", 4.0, 1.0, "d", "g", "s", "b")
+
+    tail = [make({"name": "T_1"}), make({"name": "T_2"})]
+    drawn = pair.units(cards("A", 2), cards("B", 2), "VSS", make, tail)
+    assert [one.name for one in drawn] == ["DUMMY_LEFT", "A_1", "B_1", "T_1", "T_2", "B_2", "A_2", "DUMMY_RIGHT"]
+
+
+def mirrored_pins(shift=0.0):
+    return [route.Pin("p", -1.0, 0.0, "up"), route.Pin("n", 1.0 + shift, 0.0, "up"),
+            route.Pin("c", -2.0, 0.0, "down"), route.Pin("c", 2.0, 0.0, "down")]
+
+
+def test_mirror_check():
+    mirror = route.Mirror(0.0, {"p": "n", "n": "p"})
+    mirror.check(mirrored_pins())
+    with pytest.raises(ValueError, match="no mirror image"):
+        mirror.check(mirrored_pins(shift=0.005))
+    with pytest.raises(ValueError, match="no mirror image"):
+        route.Mirror(0.0, {}).check(mirrored_pins())
+    route.Mirror(0.0, {}, loose=("p", "n")).check(mirrored_pins(shift=0.5))
+
+
+@pytest.mark.parametrize("spans", [{"p": [-3, 1], "n": [-1, 3], "c": [-2, 2], "q": [-4, 0.5], "m": [-0.5, 4]},
+                                   {"m": [-0.5, 4], "q": [-4, 0.5], "c": [-2, 2], "n": [-1, 3], "p": [-3, 1]}])
+def test_mirror_rows_in_either_order(spans):
+    mirror = route.Mirror(0.0, {"p": "n", "n": "p", "q": "m", "m": "q"})
+    rows = route._rows(spans, 0.5, mirror)
+    print(f"rows {rows}")
+    assert rows["c"] == 0
+    assert rows["n"] == rows["p"] + 1 and rows["m"] == rows["q"] + 1
+    assert abs(rows["q"] - rows["p"]) == 3
+
+
+def test_mirror_rows_share_when_apart():
+    mirror = route.Mirror(0.0, {"p": "n", "n": "p"})
+    assert route._rows({"p": [-3, -1], "n": [1, 3]}, 1.0, mirror) == {"p": 0, "n": 0}
+    assert route._rows({"p": [-3, -0.5], "n": [0.5, 3]}, 1.5, mirror) == {"p": 0, "n": 1}
+
+
+def test_mirror_rows_need_both_partners():
+    with pytest.raises(ValueError, match="partner"):
+        route._rows({"p": [-3, -1]}, 1.0, route.Mirror(0.0, {"p": "n", "n": "p"}))
+
+
+def test_ring_ties_on_chosen_corners():
+    kit = kits.load("sky130")
+    inner = Box(0, 0, 10, 4)
+    half = kit["ring"]["tap_width"] / 2
+    assert guard.corners(inner, kit, ("left",)) == [(-half, 4 + half)]
+    assert guard.corners(inner, kit, ("right", "left")) == [(10 + half, 4 + half), (-half, 4 + half)]

@@ -20,11 +20,11 @@ def test_comparator_sky130():
     print(f"sky130: {len(nmos)} nmos, {len(pmos)} pmos")
     assert text.startswith("* strongarm_comparator, sky130")
     assert ".subckt strongarm_comparator CLK INP INN CMP VDD VSS" in text
-    assert len(nmos) == 13 and len(pmos) == 12
+    assert len(nmos) == 14 and len(pmos) == 12
     assert "XMINP_1 xp INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1" in text
     assert "XMINP_2 xp INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1" in text
     assert " m=" not in text
-    assert "XMTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5" in text
+    assert "XMTAIL_2 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5" in text
     assert not re.search(r"[wl]=[\d.]+u\b", text)
     assert "{" not in text and "}" not in text
 
@@ -33,7 +33,7 @@ def test_comparator_sg13g2():
     text = netlist.render_cell("strongarm_comparator", "sg13g2")
     nmos, pmos = cards(text, "sg13_lv_nmos"), cards(text, "sg13_lv_pmos")
     print(f"sg13g2: {len(nmos)} nmos, {len(pmos)} pmos")
-    assert len(nmos) == 13 and len(pmos) == 12
+    assert len(nmos) == 14 and len(pmos) == 12
     assert "XMINN_2 xn INN tail VSS sg13_lv_nmos w=4u l=1u" in text
     assert "XMRLP latp CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u" in text
     assert "sky130" not in text
@@ -88,10 +88,12 @@ def test_transistors_of_the_comparator():
     found = netlist.transistors(netlist.render_cell("strongarm_comparator", "sky130"), "sky130")
     units = [card for card in found if card["unit_of"] == "MINP"]
     print(f"{len(found)} cards, {len(units)} units of MINP")
-    assert len(found) == 25 and len(units) == 2
+    assert len(found) == 26 and len(units) == 2
     assert units[0]["w"] == 4.0 and units[0]["l"] == 1.0 and units[0]["gate"] == "INP"
-    tail = next(card for card in found if card["name"] == "MTAIL")
-    assert (tail["drain"], tail["gate"], tail["source"], tail["body"], tail["unit_of"]) == ("tail", "CLK", "VSS", "VSS", "")
+    tail = next(card for card in found if card["name"] == "MTAIL_2")
+    assert (tail["drain"], tail["gate"], tail["source"], tail["body"], tail["unit_of"]) == ("tail", "CLK", "VSS", "VSS", "MTAIL")
+    reset = next(card for card in found if card["name"] == "MRLP")
+    assert reset["unit_of"] == "" and reset["w"] == 0.42
 
 
 def test_transistors_in_kit_units():

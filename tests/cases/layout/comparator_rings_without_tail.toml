@@ -1,20 +1,26 @@
 # Comparator rings that leave the tail out
 
 [[ring]]
+name = "pmos_set_side"
+kind = "ntap"
+net = "VDD"
+encloses = ["MHBP2", "MHBP1", "MISP", "MRXP", "MRLP", "MLPP"]
+
+[[ring]]
 name = "nmos_isolation"
 kind = "deep_nwell"
 net = "VSS"
 well_net = "VDD"
-encloses = ["MINP", "MINN", "MLNP", "MLNN", "MISN", "MIRN", "MHQN1", "MHQN2", "MHBN1", "MHBN2"]
+encloses = ["MHBN2", "MHBN1", "MISN", "MLNP", "MINP", "MINN", "MLNN", "MIRN", "MHQN1", "MHQN2"]
 
 [[ring]]
-name = "pmos_well"
+name = "pmos_reset_side"
 kind = "ntap"
 net = "VDD"
-encloses = ["MLPP", "MLPN", "MRLP", "MRLN", "MRXP", "MRXN", "MISP", "MIRP", "MHQP1", "MHQP2", "MHBP1", "MHBP2"]
+encloses = ["MLPN", "MRLN", "MRXN", "MIRP", "MHQP1", "MHQP2"]
 
 [[ring]]
 name = "substrate"
 kind = "ptap"
 net = "VSS"
-encloses = ["nmos_isolation", "pmos_well"]
+encloses = ["pmos_set_side", "nmos_isolation", "pmos_reset_side"]
