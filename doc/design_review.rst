@@ -185,7 +185,9 @@ Cases of the second review of the plan
      - Fixed in the cell. ``strongarm_comparator`` holds ``CMP`` in a NOR
        latch until the next decision, and the comparator bench checks the
        hold in reset. The check in ``cap_afe`` is not built yet.
-     - The comparator bench's ``hold_errors``. Pending row
+     - The comparator bench's ``hold_errors``, held to zero by the
+       project's row ``comparator_hold`` at every SKY130 corner on the
+       extracted layout. Pending row
        ``tubcap:case4.3:cmp_before_start`` for the transfer bench of
        step 5, which must read ``CMP`` just before the next ``START`` at
        the codes one unit either side of balance.

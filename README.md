@@ -48,7 +48,9 @@ A StrongARM latch decides the sign of `V(INP) - V(INN)` while `CLK` is high, and
 | `CMP` | output | High when `V(INP) > V(INN)`, held until the next decision |
 | `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 
-The input pair is drawn as a common-centroid pair of four units in the order A B B A, with a dummy at each end. Each unit is a card of its own in the schematic, so every unit draws its own mismatch in simulation as it does after extraction. On SKY130 the NMOS sit in isolated p-well over deep n-well, inside an n-well ring tied to `VDD`, and a substrate ring tied to `VSS` encloses the whole cell. The rings are declared in `cells/strongarm_comparator/guards.toml`, which the layout recipe reads.
+The layout on SKY130 is mirrored about the middle of the cell. The set side (`latp`, `set`, `cmpb`) lies left of the axis and the reset side (`latn`, `rst`, `CMP`) right of it, each with its PMOS in an n-well ring of its own. The NMOS sit in isolated p-well over deep n-well in the middle ring, whose n-well ring is tied to `VDD`, and a substrate ring tied to `VSS` encloses the whole cell. The input pair is drawn as four units in the order A B B A with a dummy at each end, and the two tail units lie between the middle units. Each unit is a card of its own in the schematic, so every unit draws its own mismatch in simulation as it does after extraction. The rings are declared in `cells/strongarm_comparator/guards.toml`, which the layout recipe reads.
+
+The latch nodes are very sensitive to unequal coupling, because `CLK`, `set` and `rst` swing the full supply while the latch decides. An earlier floorplan with every NMOS in one ring left of every PMOS had -6.5 mV of offset without mismatch at the typical corner, in the typical run of the comparator bench in `signoff run signoff/cap_afe_sky130.toml`. The router therefore gives partner nets adjacent tracks beyond every net that is its own mirror image, with a free track beyond each pair, so that both partners cross and neighbour the same nets. The project's row `comparator_offset_systematic` keeps this offset within 1 mV at every corner, and its row `comparator_hold` keeps `hold_errors` at zero.
 
 The `comparator` bench finds the offset by bisection over 14 strobes in one run, which is one mismatch sample. It drives each input through 10 kΩ with 1 pF at the pin, as the sample-and-hold does, and reports the largest input disturbance as the kickback. It also counts the strobes after which `CMP` did not hold through reset.
 
@@ -56,7 +58,23 @@ The `comparator` bench finds the offset by bisection over 14 strobes in one run,
 |---|---|
 | `offset_mv` | `V(INP) - V(INN)` at which the decision flips |
 | `kickback_mv` | Largest disturbance of either input over a strobe |
-| `hold_errors` | Strobes after which `CMP` changed during reset |
+| `hold_errors` | Wrong decisions, or decisions that `CMP` lost during reset, in two strobes 2 mV either side of the flip |
+
+The bisection strobes are not judged for the hold, because a strobe within microvolts of the flip can leave the latch undecided when `CLK` falls.
+
+The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` on the extracted layout, run on 2026-12-20. The mean is taken from the 40 sample logs of that run.
+
+| Figure | Typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Offset sigma, 40 samples (limit 5 mV) | 2.40 mV | | |
+| Offset mean, same samples | 0.67 mV | | |
+| Offset without mismatch | -0.22 mV | -0.19 mV | 0.10 mV |
+| Kickback | 19.1 mV | 15.2 mV | 23.1 mV |
+| `hold_errors` | 0 | 0 | 0 |
+| Area of the cell | 1341.9 µm² | | |
+| Wiring capacitance | 242.5 fF | | |
+
+One sample of the bench took 18.5 s on one core, of which 9.0 s is the loading of the SKY130 models (`tubcap.bench.standalone` on the extracted netlist, one ngspice thread, on the same day).
 
 ## Outputs
 
