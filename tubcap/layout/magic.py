@@ -1,6 +1,5 @@
 """Magic Tcl writer and batch runner"""
 
-import os
 import re
 import shutil
 import subprocess

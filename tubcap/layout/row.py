@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 from .devices import Device, Shape
-from .magic import Box
 from .route import Pin
 
 

@@ -20,7 +20,7 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 | `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
 | `make test` | Runs pytest, then `signoff run signoff/cap_afe_sky130.toml` and `signoff run signoff/cap_afe_sg13g2.toml` |
 
-`make test` fails on any failure, and a pytest run that collects no test counts as one. Tests that run Magic or ngspice are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
+`make test` fails on any failure, and a pytest run that collects no test counts as one. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
 
 Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is signed off.
 
