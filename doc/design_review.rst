@@ -135,9 +135,11 @@ Findings of the design review
      - Each cell declares its rings and shields in ``cells/CELL/guards.toml``.
        The layout recipe draws from that file, and the check holds the GDS
        to it.
-     - In part. The comparator's ring is declared in
-       ``cells/strongarm_comparator/guards.toml`` and drawn from it. Step 3
-       adds the check and its tests, and step 5 the two planted faults.
+     - In part. The comparator's four rings are declared in
+       ``cells/strongarm_comparator/guards.toml``, and the recipe draws them
+       from it. A device that the declaration leaves out or names twice
+       stops the build, which the layout tests show. Step 3 adds the check
+       and its tests, and step 5 the two planted faults.
    * - R11
      - With the CDS timing of R2, the 12 mV offset of a narrowed OTA input
        device cancels, and the comparator is not in the reading, so no row
