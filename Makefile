@@ -13,7 +13,9 @@ test: all
 	$(PYTHON) -m pytest
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run -v $$config || status=1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 # Copy the locked limits; for developers, CI uses the committed copies
