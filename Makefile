@@ -4,7 +4,7 @@ PYTHON ?= python3
 KITS := sky130 sg13g2
 CONFIGS := $(foreach kit,$(KITS),signoff/cap_afe_$(kit).toml)
 
-.PHONY: all test pytest signoff lock clean
+.PHONY: all test lock clean
 
 all:
 	$(PYTHON) -m tubcap.build $(addprefix --kit ,$(KITS))
