@@ -101,10 +101,12 @@ def test_transistors_in_kit_units():
     assert next(card for card in found if card["name"] == "MRLP")["w"] == 0.3
 
 
-def test_transistors_refuse_fingers():
-    text = "XM1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2\n"
+@pytest.mark.parametrize("extra", ["nf=2", "m=2"])
+def test_transistors_refuse_fingers_and_multipliers(extra):
+    text = f"XM1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 {extra}\n"
     with pytest.raises(ValueError, match="one finger"):
         netlist.transistors(text, "sky130")
+    netlist.transistors(text.replace("=2\n", "=1\n"), "sky130")
 
 
 def test_transistors_refuse_garbled_size():

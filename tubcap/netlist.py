@@ -78,7 +78,7 @@ def _value(word, unit):
 
 
 def transistors(text, kit_name):
-    """The MOS cards of a rendered cell as dicts of name, kind, nets, w, l and m."""
+    """The MOS cards of a rendered cell as dicts of name, kind, nets, w, l and the device that a unit belongs to."""
     kit = kits.load(kit_name)
     models = {kit.device(kind)["model"]: kind for kind in ("nmos", "pmos")}
     unit, fingers = kit["netlist"]["unit"], kit["netlist"]["fingers"]
@@ -88,13 +88,14 @@ def transistors(text, kit_name):
         if len(words) < 6 or words[5] not in models:
             continue
         settings = {word.split("=")[0].lower(): word for word in words[6:] if "=" in word}
-        if settings.get(fingers) and _value(settings[fingers], "") != 1:
-            raise ValueError(f"{words[0]}: the layout draws one finger a unit; write units as m")
+        for key in (fingers, "m"):
+            if key in settings and _value(settings[key], "") != 1:
+                raise ValueError(f"{words[0]}: the layout draws one finger a unit and each unit as a card of its own")
+        name = words[0][len(kit["netlist"]["prefix"]):]
         found.append({
-            "name": words[0][len(kit["netlist"]["prefix"]):], "kind": models[words[5]],
+            "name": name, "kind": models[words[5]],
             "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
             "w": _value(settings["w"], unit), "l": _value(settings["l"], unit),
-            "m": int(_value(settings["m"], "")) if "m" in settings else 1,
-            "unit_of": words[0][len(kit["netlist"]["prefix"]):].rsplit("_", 1)[0] if re.search(r"_\d+$", words[0]) else "",
+            "unit_of": name.rsplit("_", 1)[0] if re.search(r"_\d+$", name) else "",
         })
     return found

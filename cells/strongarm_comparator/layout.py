@@ -44,10 +44,9 @@ def expand(cards):
     found = []
     for name in ORDER:
         if name == "PAIR":
-            tail = [(TAIL, drawn(card)) for card in units_of(cards, TAIL)]
+            tail = [drawn(card) for card in units_of(cards, TAIL)]
             sides = [units_of(cards, side) for side in PAIR]
-            drawn_units = pair.units(*sides, "VSS", drawn, [device for _, device in tail])
-            for unit in drawn_units:
+            for unit in pair.units(*sides, "VSS", drawn, tail):
                 owner = PAIR[0] if unit.name.startswith("DUMMY") else TAIL if unit.name.startswith(TAIL) else unit.name.rsplit("_", 1)[0]
                 found.append((owner, unit))
         else:

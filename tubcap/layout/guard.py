@@ -88,7 +88,7 @@ def thickness(kit, kind):
 
 
 def wells_join(before, after):
-    """Rings whose outer n-wells overlap rather than keep the n-well spacing."""
+    """Rings side by side whose outer n-wells overlap and merge."""
     return before in ("ntap", "deep_nwell") and after in ("ntap", "deep_nwell")
 
 
@@ -100,11 +100,11 @@ def next_inner_x(kit, before, outer, after):
     return outer.x1 + rule["tap_to_well"] + thickness(kit, after)
 
 
-def corners(inner, kit, sides):
+def corners(inner, kit, ends):
     """Top corners of a tap ring's metal, where vias tie it to its net: "left", "right" or both."""
     half = kit["ring"]["tap_width"] / 2
     places = {"left": (inner.x0 - half, inner.y1 + half), "right": (inner.x1 + half, inner.y1 + half)}
-    return [places[side] for side in sides]
+    return [places[end] for end in ends]
 
 
 def draw(script, kit, ring, inner, ties=("left",)):
