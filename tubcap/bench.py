@@ -20,18 +20,29 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-def models(kit, corner="tt", mismatch=False):
-    """The lines that load the kit's device models at a process corner."""
+def models(kit, corner="tt", mismatch=False, res="typ", cap="typ"):
+    """The lines that load the kit's device models at a process corner and passive corners (low, typ or high)."""
     table = kit["models"]
     suffix = table["mismatch_suffix"] if mismatch else ""
+    passives = table["passives"]
+    for part, value in (("res", res), ("cap", cap)):
+        if value not in ("low", "typ", "high"):
+            raise ValueError(f"{part} corner {value!r} is not one of low, typ, high")
     if "library" in table:
         if corner not in table["sections"]:
             raise ValueError(f"kit {kit.name} has no corner {corner!r}; it has {', '.join(table['sections'])}")
-        return [f".lib {kit.path(table['library'])} {table['sections'][corner]}{suffix}"]
+        section = table["sections"][corner]
+        if (res, cap) != ("typ", "typ"):
+            # The kit pairs its passive corners with typical transistors only, and moves res and cap together
+            key = f"{res}_{cap}"
+            if corner != "tt" or key not in passives:
+                raise ValueError(f"kit {kit.name} has no section for {corner} with res {res} and cap {cap}")
+            section = passives[key]
+        return [f".lib {kit.path(table['library'])} {section}{suffix}"]
     if corner not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"kit {kit.name} has no corner {corner!r}")
     folder = kit.path(table["folder"])
-    return [f".lib {folder}/corner{name}.lib {section.format(process=corner, res='typ', cap='typ')}{suffix}"
+    return [f".lib {folder}/corner{name}.lib {section.format(process=corner, res=passives[res], cap=passives[cap])}{suffix}"
             for name, section in table["libraries"].items()]
 
 
@@ -67,28 +78,40 @@ def standalone(bench, kit_name, cell_netlist_path, corner="tt", seed=None, folde
     run = f"{bench}-{kit.name}-{corner or 'behavioural'}" + ("" if seed is None else f"-seed{seed}")
     folder = Path(folder) if folder else RUNS / run
 
-    # write the deck and its start-up file
+    # write the deck
     header = [] if corner is None else models(kit, corner, seed is not None)
     if seed is not None:
         header.append(f".option seed={int(seed)}")
     header.append(f".param vdd={kit.vdd}")
     text = "\n".join([title, "", "* models", *header, "", "* cell", cell.rstrip(), "", body])
     deck = netlist.write(text, folder / f"{run}.sp")
-    (folder / ".spiceinit").write_text(startup(kit))
 
-    # run ngspice in batch
+    log = run_deck(deck, kit, minutes, what=f"{bench} on {kit.name}")
+    return figures(log)
+
+
+def run_deck(deck, kit, minutes=10, what=None):
+    """Run a deck with ngspice in batch in its own folder, on one thread, and return its output.
+
+    The output is kept beside the deck as a .log; a run with errors raises SimulationFailed."""
+    deck = Path(deck)
+    folder = deck.parent
+    (folder / ".spiceinit").write_text(startup(kit))
     command = ["ngspice", "-b", deck.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", *command]
     environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit["pdk"], "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, timeout=60 * minutes)
-    log = folder / f"{run}.log"
+    try:
+        done = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{what or deck.name} took longer than {minutes} minutes") from None
+    log = deck.with_suffix(".log")
     log.write_text(done.stdout)
 
     # refuse a run with errors
     failures = [line.strip() for line in done.stdout.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failures:
         reason = "; ".join(failures[:3]) or f"exit code {done.returncode}"
-        raise SimulationFailed(f"{bench} on {kit.name} failed: {reason}; see {log}")
-    return figures(done.stdout)
+        raise SimulationFailed(f"{what or deck.name} failed: {reason}; see {log}")
+    return done.stdout

@@ -1,8 +1,8 @@
-"""Device sizing"""
+"""Hand sizing"""
 
 import math
 
-from . import kits
+from .. import kits
 
 
 def _avt_mv_um(kit, kind):
