@@ -1,0 +1,339 @@
+"""Hand sizing on stand-in tables and passives"""
+
+import math
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from tubcap.sizing import budgets, design, report
+from tubcap.sizing.design import FEMTO, MICRO, NAMED, TYPICAL, Condition, Front, Levers
+
+UT27 = budgets.thermal_voltage(27)
+
+
+class StandInTable:
+    """An EKV device: ID/W = Is ln^2(1 + exp((VGS - VT) / (2 n UT))), with fixed gamma, Cgg and Early voltage."""
+
+    def __init__(self, process="tt", temp=27, slope=1.3):
+        shift = {"tt": 0.0, "ss": 0.05, "ff": -0.05}[process]
+        self.threshold = 0.45 + shift - 1e-3 * (temp - 27)
+        self.slope = slope
+        self.ut = budgets.thermal_voltage(temp)
+        self.vgs = numpy.linspace(0.0, 1.8, 721)
+
+    def _columns(self, length, vgs):
+        x = (vgs - self.threshold) / (2 * self.slope * self.ut)
+        soft = numpy.logaddexp(0, x)
+        density = 2e-7 / length * soft ** 2
+        gm_id = 1 / (1 + numpy.exp(-x)) / (self.slope * self.ut * soft)
+        return {"l_um": length + 0 * vgs, "vgs_v": vgs, "id_w_a_um": density, "gm_id_per_v": gm_id,
+                "gm_gds": gm_id * 5.0 * length, "ft_hz": gm_id * density / (2 * math.pi * 5e-15 * length),
+                "cgg_w_f_um": 5e-15 * length + 0 * vgs, "gamma": 0.8 + 0 * vgs}
+
+    def at_vgs(self, length, vgs):
+        return {name: float(value) for name, value in self._columns(length, numpy.array(vgs)).items()}
+
+    def at_density(self, length, density):
+        columns = self._columns(length, self.vgs)
+        vgs = numpy.interp(math.log(density), numpy.log(columns["id_w_a_um"]), self.vgs)
+        return self.at_vgs(length, vgs)
+
+    def at_gm_id(self, length, gm_id):
+        columns = self._columns(length, self.vgs)
+        vgs = numpy.interp(-gm_id, -columns["gm_id_per_v"], self.vgs)
+        return self.at_vgs(length, vgs)
+
+    def slope_factor(self, length):
+        return self.slope
+
+
+def stand_in_passives(res_low=0.85, tc=-2.5e-3, mim_high=1.07):
+    resistor = SimpleNamespace(
+        model="resistor", tc1={"low": tc, "typ": tc, "high": tc}, simulated_tc1=None,
+        sheet_ohm={(corner, temp): 2000 * factor * (1 + tc * (temp - 27))
+                   for corner, factor in (("low", res_low), ("typ", 1.0), ("high", 2 - res_low)) for temp in (-40, 27, 85)},
+        ratio=lambda corner, temp: {"low": res_low, "typ": 1.0, "high": 2 - res_low}[corner] * (1 + tc * (temp - 27)))
+    mim = SimpleNamespace(
+        model="mim", unit_um=(11.0, 11.0), mismatch_pct=0.1,
+        unit_ff={(corner, temp): 250 * factor for corner, factor in
+                 (("low", 2 - mim_high), ("typ", 1.0), ("high", mim_high)) for temp in (-40, 27, 85)},
+        ratio=lambda corner, temp=27: {"low": 2 - mim_high, "typ": 1.0, "high": mim_high}[corner])
+    return SimpleNamespace(resistor=resistor, mim=mim)
+
+
+def front(kit_name="sky130", **options):
+    return Front(kit_name, tables=lambda kind, process, temp: StandInTable(process, temp),
+                 passives=stand_in_passives(**options))
+
+
+def test_conditions():
+    every = design.conditions()
+    print(f"{len(every)} conditions")
+    assert len(every) == 3 ** 5 and len(set(every)) == len(every)
+    assert set(NAMED.values()) <= set(every)
+
+
+def test_limits_from_the_locked_file():
+    limits = design.load_limits("sky130")
+    assert limits["supply_current"] == pytest.approx(6e-6)
+    assert limits["cap_noise"] == pytest.approx(1e-15)
+    assert limits["settling"] == pytest.approx(5e-6)
+    with pytest.raises(FileNotFoundError):
+        design.load_limits("nokit")
+
+
+def test_unknown_kit():
+    with pytest.raises(design.SizingError):
+        design.load_design("nokit")
+
+
+def test_spread():
+    chip = front()
+    hot_low = Condition("ff", 85, "low", "low", "low")
+    expected = 1 / (0.85 * (1 - 2.5e-3 * 58))
+    print(f"bias referred to VREF at the fast, hot, resistors-low crossing: {chip.spread(hot_low, True):.3f}")
+    assert chip.spread(hot_low, True) == pytest.approx(expected)
+    assert chip.spread(hot_low, False) == pytest.approx(expected * budgets.kelvin(85) / budgets.kelvin(27))
+    assert chip.spread(TYPICAL, True) == pytest.approx(1.0)
+
+
+def test_tail_meets_the_settling_target():
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    slowest = max(chip.evaluate(condition, sizing)["settle"] for condition in design.conditions())
+    print(f"tail {sizing.tail * 1e6:.2f} uA, slowest settling {slowest * 1e9:.1f} ns")
+    assert slowest == pytest.approx(0.9 * 5e-6, rel=2e-3)
+
+
+def test_kick_branches_are_smaller():
+    chip = front()
+    half = chip.size(Levers(reference_bias=True))
+    kick = chip.size(Levers(reference_bias=True, kick_branches=True))
+    print(f"branch {half.branch * 1e6:.2f} uA at half the tail, {kick.branch * 1e6:.2f} uA from the kick")
+    assert half.branch == pytest.approx(half.tail / 2)
+    assert 0 < kick.branch < half.branch
+
+
+def test_levers_lower_the_current():
+    chip = front()
+    worst_current = []
+    for label, levers in design.STEPS[:5]:
+        sizing = chip.size(levers)
+        records = [chip.evaluate(condition, sizing) for condition in design.conditions()]
+        worst_current.append(design.worst(records, lambda record: record["current"]["total"])["current"]["total"])
+    print(", ".join(f"{value * 1e6:.2f} uA" for value in worst_current))
+    assert all(later < earlier for earlier, later in zip(worst_current, worst_current[1:]))
+
+
+def test_worst_in_both_orders():
+    first, second = {"figure": 1.0}, {"figure": 2.0}
+    assert design.worst([first, second], lambda r: r["figure"]) is second
+    assert design.worst([second, first], lambda r: r["figure"]) is second
+    assert design.worst([first, second], lambda r: r["figure"], largest=False) is first
+    assert design.worst([second, first], lambda r: r["figure"], largest=False) is first
+    with pytest.raises(design.SizingError):
+        design.worst([first, {"figure": math.nan}], lambda r: r["figure"])
+    with pytest.raises(design.SizingError):
+        design.worst([], lambda r: r["figure"])
+
+
+SETTERS = {
+    "supply_current": lambda record, value: record["current"].__setitem__("total", value),
+    "cap_noise": lambda record, value: record["noise"].__setitem__("total", value),
+    "settling": lambda record, value: record.__setitem__("settle", value),
+    "hold_edge_error": lambda record, value: record.__setitem__("hold_error", value),
+    "psrr": lambda record, value: record["psrr"].__setitem__("reading_db", value),
+    "sense_vdd": lambda record, value: record["psrr"].__setitem__("sense_max", value),
+    "transfer_error": lambda record, value: [terms.__setitem__("total", value) for terms in record["error"].values()],
+    "release": lambda record, value: record.__setitem__("release", value),
+    "headroom": lambda record, value: record.__setitem__("headroom", {"input": value}),
+    "residue_range": lambda record, value: record.__setitem__("residue_units", value),
+    "kick": lambda record, value: (record.__setitem__("branch", value), record.__setitem__("steered", 1.0)),
+    "slew": lambda record, value: (record.__setitem__("branch", value), record.__setitem__("slew_need", 1.0)),
+    "loop_gain": lambda record, value: record.__setitem__("loop_gain", 10 ** (value / 20)),
+}
+
+
+@pytest.mark.parametrize("name", SETTERS)
+def test_just_past_each_limit(name):
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    record = chip.evaluate(TYPICAL, sizing)
+    (row, sense, limit), = [entry for entry in report.rows(chip) if entry[0].name == name]
+    for factor, met in ((0.999, sense == "max"), (1.001, sense == "min")):
+        SETTERS[name](record, limit * factor)
+        (verdict,) = [found for found in report.verdicts(chip, [record]) if found["row"].name == name]
+        print(f"{name}: {verdict['value']:.6g} against {sense} {limit:.6g}: {'met' if verdict['met'] else 'unmet'}")
+        assert verdict["met"] is met
+
+
+def test_aimed_margin():
+    chip = front()
+    record = chip.evaluate(TYPICAL, chip.size(Levers(reference_bias=True)))
+    for value, aimed in ((5.39e-6, True), (5.41e-6, False)):
+        record["current"]["total"] = value
+        (verdict,) = [found for found in report.verdicts(chip, [record]) if found["row"].name == "supply_current"]
+        assert verdict["met"] and verdict["aimed"] is aimed
+
+
+def test_noise_referred_through_the_divider():
+    # A larger ADC load lowers g, so the clamp term must rise although the node's capacitance grows
+    chip = front("sg13g2")
+    sizing = chip.size(Levers(reference_bias=True))
+    light = chip.evaluate(NAMED["hot_mim_high"], sizing)
+    chip.front = dict(chip.front, cadc_pf=2.0)
+    heavy = chip.evaluate(NAMED["hot_mim_high"], sizing)
+    print(f"g {light['caps']['g']:.3f} to {heavy['caps']['g']:.3f}, clamp {light['noise']['clamp'] / FEMTO:.3f} fF "
+          f"to {heavy['noise']['clamp'] / FEMTO:.3f} fF")
+    assert heavy["caps"]["g"] < light["caps"]["g"]
+    assert heavy["noise"]["clamp"] > light["noise"]["clamp"]
+
+
+def test_table_failure_stops_the_sizing():
+    def broken(kind, process, temp):
+        raise design.table_data.TableError(f"{kind} {process} {temp}: garbled")
+    chip = Front("sky130", tables=broken, passives=stand_in_passives())
+    with pytest.raises(design.table_data.TableError):
+        chip.size(Levers())
+
+
+def test_tables_print():
+    chip = front()
+    steps = report.study(chip)
+    chosen = steps[report.choose({"sky130": steps})]
+    printed = [table.text() for table in report.tables(chip, steps, chosen)]
+    print(printed[-1])
+    assert len(steps) == len(design.STEPS)
+    assert any("Supply current" in text for text in printed)
+    assert all("nan" not in text for text in printed)
+
+
+def test_noise_against_the_model():
+    # The independent model on the same capacitances and gamma nf must give the same terms
+    from tubcap import model
+    chip = front("sg13g2")
+    record = chip.evaluate(NAMED["hot_mim_high"], chip.size(Levers(reference_bias=True)))
+    caps = record["caps"]
+    terms = model.noise(celsius=85, gamma_nf=record["gamma_nf"], cf=caps["cf"], ctot=caps["ctot"], cleff=caps["cleff"],
+                        vexc=chip.vref, cc=caps["cc"], cadc=caps["cadc"], ch=caps["ch"], chys=caps["chys"],
+                        cp_cds=caps["cp"])
+    print(f"OTA {record['noise']['ota'] / FEMTO:.4f} / {terms.ota / FEMTO:.4f} fF, clamp "
+          f"{record['noise']['clamp'] / FEMTO:.4f} / {terms.clamp / FEMTO:.4f} fF, ADC "
+          f"{record['noise']['adc'] / FEMTO:.4f} / {terms.adc / FEMTO:.4f} fF (sizing / model)")
+    assert record["noise"]["ota"] == pytest.approx(terms.ota, rel=1e-9)
+    assert record["noise"]["clamp"] == pytest.approx(terms.clamp, rel=1e-9)
+    assert record["noise"]["adc"] == pytest.approx(terms.adc, rel=1e-9)
+    assert record["noise"]["total"] == pytest.approx(terms.front_end, rel=1e-9)
+
+
+@pytest.mark.parametrize("cx_pf", [2.0, 12.0])
+def test_common_mode_term_against_the_model(cx_pf):
+    # The budget's shortfall (C+ - C-) / (C+ + C-) against the model's exact solution of both summing nodes at high
+    # gain, whose reading comes out high by what the budget counts short
+    from tubcap import model
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    caps = chip.capacitors(TYPICAL, sizing, cx=cx_pf)
+    unit = chip.unit(TYPICAL)
+    cref = cx_pf * 1e-12 - unit
+    bank = caps["bank"]
+    solved = model.transfer(cx=cx_pf * 1e-12, cref=cref, cunselected=bank - cref, cp_sense=2e-12, cin=0.0,
+                            cf_p=caps["cf"], cf_n=caps["cf"], cdummy=caps["minus"] - caps["cf"], vexc=chip.vref,
+                            gain=1e9)
+    budget = budgets.common_mode_error(residue=unit, plus=caps["plus"], minus=caps["minus"])
+    print(f"Cx {cx_pf} pF: budget {budget / FEMTO:.3f} fF, model {solved.error / FEMTO:.3f} fF")
+    assert solved.error == pytest.approx(-budget, rel=0.01)
+
+
+def fake_steps(aimed_rows):
+    """Steps whose verdicts are aimed as given: one set of row names a step."""
+    names = ["supply_current", "cap_noise", "loop_gain"]
+    return [{"label": f"step {index}", "verdicts": [{"row": SimpleNamespace(name=name), "aimed": name in aimed}
+                                                    for name in names]}
+            for index, aimed in enumerate(aimed_rows)]
+
+
+def test_first_closing_leaves_out_rows_no_step_meets():
+    steps = fake_steps([{"cap_noise"}, {"supply_current", "cap_noise"}, {"supply_current", "cap_noise"}])
+    index, out_of_reach = report.first_closing(steps)
+    assert index == 1 and out_of_reach == {"loop_gain"}
+
+
+def test_choose_the_later_step_in_both_orders():
+    early = fake_steps([{"supply_current", "cap_noise", "loop_gain"}] * 3)
+    late = fake_steps([set(), set(), {"supply_current", "cap_noise", "loop_gain"}])
+    assert report.choose({"sky130": early, "sg13g2": late}) == 2
+    assert report.choose({"sg13g2": late, "sky130": early}) == 2
+
+
+# The command and the page
+
+EXCERPT = design.ROOT / "tests" / "cases" / "sizing"
+
+
+def test_missing_table_fails(tmp_path):
+    chip = Front("sky130", tables=tmp_path, passives=stand_in_passives())
+    with pytest.raises(design.table_data.TableError, match="no table"):
+        chip.size(Levers())
+
+
+def test_garbled_table_fails_the_command(tmp_path, capsys):
+    from tubcap.sizing import __main__ as command
+    from tubcap.sizing import passives, tables
+    folder = tmp_path / "tables"
+    for kind in tables.DEVICES:
+        for process in tables.PROCESSES:
+            for temp in tables.TEMPERATURES:
+                target = tables.path("sky130", kind, process, temp, folder)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text((EXCERPT / "sky130" / f"{kind}-tt-27.csv").read_text())
+    garbled = tables.path("sky130", "pmos", "tt", 27, folder)
+    garbled.write_text(garbled.read_text().replace(",0.", ",x.", 1))
+    made = stand_in_passives()
+    record = passives.Passives("sky130", passives.Resistor("r", made.resistor.sheet_ohm, made.resistor.sheet_ohm,
+                                                           made.resistor.tc1, made.resistor.tc1, 1.41, "ll"),
+                               passives.Mim("c", 2.0, 0.15, (11.03, 11.03), made.mim.unit_ff, 0.05,
+                                            {"top": 0.0, "bottom": 0.0}))
+    passives._write(record, tmp_path / "passives", {})
+    status = command.main(["--kit", "sky130", "--tables", str(folder), "--passives", str(tmp_path / "passives")])
+    printed = capsys.readouterr().err
+    print(printed)
+    assert status == 1 and "not a number" in printed
+
+
+def test_unmet_rows_need_a_pending_row(capsys):
+    from tubcap.sizing import __main__ as command
+    chip = front("sg13g2")
+    study = {"front": chip, "steps": report.study(chip)}
+    index = len(study["steps"]) - 1
+    unmet = [f"tubcap:sizing:sg13g2:{verdict['row'].name}" for verdict in study["steps"][index]["verdicts"]
+             if not verdict["met"]]
+    print(f"unmet on the stand-in: {unmet}")
+    assert unmet
+    assert command.show("sg13g2", study, index, set()) == unmet
+    assert command.show("sg13g2", study, index, set(unmet)) == []
+
+
+def test_pending_keys(tmp_path):
+    from tubcap.sizing import __main__ as command
+    path = tmp_path / "pending"
+    path.write_text("# a comment\n\ntubcap:sizing:sky130:loop_gain   a reason of words\ncap_afe_sky130:spec:psrr*  why\n")
+    assert command.pending_keys(path) == {"tubcap:sizing:sky130:loop_gain", "cap_afe_sky130:spec:psrr*"}
+    with pytest.raises(FileNotFoundError):
+        command.pending_keys(tmp_path / "none")
+
+
+def test_page(tmp_path):
+    from tubcap.sizing import doc
+    chip = front()
+    steps = report.study(chip)
+    study = {"front": chip, "steps": steps, "chosen": steps[-1], "swept_s": 12.0}
+    text = doc.page({"sky130": study}, "2026-12-20", 2)
+    first = text.splitlines()[0]
+    print(first)
+    assert first.startswith(".. Generated by python3 -m tubcap.sizing")
+    assert "2026-12-20" in text and "swept in 12 s" in text
+    assert ".. list-table::" in text and "sizing_sky130.png" in text
+    plot = doc.plot(chip, steps[-1]["sizing"], EXCERPT, tmp_path / "plot.png")
+    assert plot.stat().st_size > 10000
