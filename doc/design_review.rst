@@ -7,9 +7,10 @@ amplifier, the CDS clamps and the sample-and-hold to the comparator, whose
 decision steps the code. Most of the findings below concern that chain, its
 timing and the budgets that size it.
 
-The plan has had two reviews, the design review of the architecture and a
-second review of the plan. For each finding and case, this page gives the fix
-that the project carries and the test or run that covers it. Where that test
+The plan has had three reviews: the design review of the architecture, a
+second review of the plan, and a review of the plan's changes. For each
+finding, this page gives the fix that the project carries and the test or run
+that covers it. Where that test
 does not exist yet, the row names the step of the plan's order of work that
 adds it. Open parts are also rows of ``signoff/pending``, so you can follow
 them in every sign-off run.
@@ -37,9 +38,10 @@ Findings of the design review
        The negative-side dummy is the bank plus 7 pF plus the pad. The
        remaining common-mode term (the plan's budget is 0.26 % of span) is
        in the error budget and in the model of both summing nodes.
-     - Not yet. Step 5 adds the transfer bench at 2 pF and 12 pF. The
-       independent model has no step of its own in the plan and is listed
-       as pending.
+     - In part. The independent model solves both summing nodes and agrees
+       with ngspice within 0.02 % at 2 pF and 12 pF on both kits, and the
+       sizing's common-mode term agrees with it (its tests). Step 5 adds the
+       transfer bench at 2 pF and 12 pF.
    * - R2
      - The clamps were released 100 ns after reset, while the loop needs
        0.3 µs to 0.6 µs per time constant, and the excitation edge fell on
@@ -62,8 +64,10 @@ Findings of the design review
      - Each output branch carries at least half the tail, and the CMFB acts
        on the top sources. Charge balance limits the residue to 0.15 V
        differential.
-     - Not yet. Step 5 adds the settling bench, and step 6 runs it at the
-       slow, cold, resistors-high crossing.
+     - In part. The sizing gives each branch twice the current that the
+       largest kick steers, and checks slewing, at every condition. Step 5
+       adds the settling bench, and step 6 runs it at the slow, cold,
+       resistors-high crossing.
    * - R4
      - The noise budget took an optimistic noise factor for the folded
        cascode and left out the MIM-high corner. SG13G2 at 85 °C with
@@ -74,8 +78,10 @@ Findings of the design review
        ``gamma nf = 1.75``, and the noise referred with the realised ``Cf``
        from a replica unit. The plan's budget is 0.89 fF at the worst
        corner.
-     - Not yet. Step 4 adds the OTA noise bench, and step 5 the noise bench
-       of the front end at ``slow_hot`` with its transient-noise run.
+     - In part. The sizing's noise budget at every condition, worst at
+       85 °C with the MIM high on both kits (sizing run of 2026-12-20).
+       Step 4 adds the OTA noise bench, and step 5 the noise bench of the
+       front end at ``slow_hot`` with its transient-noise run.
    * - R5
      - The bias current spread was taken as 20 %. On SKY130 at 85 °C and
        1.62 V with ``res_xhigh_po`` 15 % low, the spread is about 1.5 to 1.6
@@ -84,16 +90,21 @@ Findings of the design review
      - The budget uses the kit's own spread, the standby current is 2 % of
        the active current, and the fast, hot, resistors-low crossing is a
        corner of the project's configuration.
-     - Not yet. Step 2 computes the current budget at that crossing, and
-       step 5 adds the supply bench there.
+     - In part. The sizing's current budget at every crossing takes the
+       resistor's spread from the kit's models, on SKY130 with the body
+       card's own temperature coefficient because ngspice drops it (pending
+       row ``tubcap:kit:sky130_resistor_tc``). Step 5 adds the supply bench
+       at the crossing.
    * - R6
      - At the MIM-low corner of SG13G2, 1.08 V and ``Cx = 12 pF``, a residue
        of 0.87 V left only 0.11 V for each output stack.
      - Serious
      - The residue is held to one unit, at most 0.18 V differential at MIM
        low. The bank of 63 units of 250 fF still reaches 13.5 pF there.
-     - Not yet. Step 5 adds the settling and transfer benches at the
-       corners, and step 6 runs ``make crossings``.
+     - In part. The sizing's headroom of every stack at every condition,
+       with the largest residue while tracking. Step 5 adds the settling and
+       transfer benches at the corners, and step 6 runs ``make
+       crossings``.
    * - R7
      - AC analyses were planned in the transfer state, which has no DC
        operating point. PSRR, loop gain and ``.noise`` would then come from
@@ -149,57 +160,149 @@ Findings of the design review
        The design is not weakened to catch it.
      - Not yet. Step 5 adds the fault entry and its listed outcome.
 
-Cases of the second review of the plan
---------------------------------------
+Findings of the second review of the plan
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 32 37 25
+   :widths: 6 30 9 30 25
 
-   * - Case
+   * - Finding
      - Failing case
-     - Status
+     - Severity
+     - Fix
      - Covered by
-   * - 1
+   * - S1
      - The PSRR bench runs ``CLK`` at 100 kHz, so clamp and hold sit exactly
        five ripple periods apart. Both CDS samples see the same ripple, and
        the row reads far better than the front end does with a
        free-running clock.
-     - Not built yet. The PSRR bench must run ``CLK`` at 90.9 kHz, so that
-       clamp and hold are 5.5 ripple periods apart, and take the amplitude
-       of a sine fitted through the four phases.
-     - Pending row ``tubcap:case4.1:psrr_clock``. The bench comes with
-       step 4.
-   * - 2
+     - Blocker
+     - The PSRR bench runs ``CLK`` at 90.9 kHz, so that clamp and hold are
+       5.5 ripple periods apart, and takes the amplitude of a sine fitted
+       through the held reading at four phases.
+     - The sizing's PSRR budget takes the CDS difference at 5.5 periods
+       (a factor of 2) and prints the 5.0-period case beside it (0). The
+       bench comes with step 4, and its rules stand in the pending row
+       ``tubcap:bench:psrr``.
+   * - S2
      - ``OUTP`` and ``OUTN`` hold the residue on a bare 1 pF per side. When
        the node's ADC connects, charge sharing shrinks the held residue, and
        no bench applies that load.
-     - Not built yet. The ADC's input capacitance and read time must be
-       stated with the operating conditions and applied in every bench of
-       ``cap_afe`` that reads the outputs. A buffer is added, with its
-       current in the budget, if the hold capacitor cannot drive the load.
-     - Pending row ``tubcap:case4.2:adc_load``. The benches come with
-       step 5.
-   * - 3
+     - Serious
+     - The ADC samples the CDS nodes on its own 1 pF per side, connected in
+       the transfer state and opened at the hold edge. The comparator holds
+       the CDS nodes on capacitors of its own.
+     - The sizing code carries the ADC's load in the divider ``g``, the
+       settling load and the noise. The transfer and settling benches must
+       carry it too (pending rows ``tubcap:bench:transfer`` and
+       ``tubcap:bench:settling``).
+   * - S3
      - A StrongARM latch returns both outputs low in reset, so a control
        unit that reads ``CMP`` just before the next ``START`` always reads
        ``Cx < Cref`` and walks the code to zero.
-     - Fixed in the cell. ``strongarm_comparator`` holds ``CMP`` in a NOR
-       latch until the next decision, and the comparator bench checks the
-       hold in reset. The check in ``cap_afe`` is not built yet.
+     - Serious
+     - ``strongarm_comparator`` holds ``CMP`` in a NOR latch until the next
+       decision.
      - The comparator bench's ``hold_errors``, held to zero by the
        project's row ``comparator_hold`` at every SKY130 corner on the
-       extracted layout. Pending row
-       ``tubcap:case4.3:cmp_before_start`` for the transfer bench of
-       step 5, which must read ``CMP`` just before the next ``START`` at
-       the codes one unit either side of balance.
-   * - 4
+       extracted layout. The transfer bench must read ``CMP`` just before
+       the next ``START`` at the codes one unit either side of balance
+       (pending row ``tubcap:bench:transfer``).
+   * - S4
      - The settling budget needs output branches of 4.9 µA, but the current
-       and noise budgets use 2.5 µA. With 4.9 µA the SKY130 fast, hot,
+       and noise budgets used 2.5 µA. With 4.9 µA the SKY130 fast, hot,
        resistors-low crossing passes 6 µA, and the higher noise factor of
        the larger sinks and sources eats most of the SG13G2 noise margin.
-     - Not built yet. Both budgets must carry 4.9 µA branches, and levers
-       that bring the crossing under 6 µA must be chosen before the OTA is
-       sized.
-     - Pending row ``tubcap:case4.4:branch_current``. The budgets come with
-       step 2 and the supply bench at the crossing with step 5.
+     - Blocker
+     - The budgets carry the real branch currents, and the levers of the
+       plan are computed from the gm/ID tables before the OTA is sized.
+     - Answered by the sizing run of 2026-12-20 (``python3 -m tubcap.sizing
+       --sweep --doc``). With the plan's constant-gm core and branches of
+       half the tail, SKY130 reaches 11.31 µA at its worst condition (ff,
+       85 °C, 1.98 V, resistors low) and 1.051 fF, and SG13G2 7.06 µA and
+       0.920 fF. A bias referred to ``VREF``, a quarter bias during reset,
+       1 % standby, branches sized from the real kick and folding devices at
+       the lowest gm/ID that the headroom allows bring SKY130 to 5.31 µA and
+       0.866 fF, and SG13G2 to 4.57 µA and 0.840 fF, with settling at 90 %
+       of its limit at the slowest condition on both kits. The budgets and
+       their tests are in ``tubcap.sizing``, and the page
+       ``doc/sizing.rst`` holds every table.
+
+Findings of the review of the plan's changes
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The clamp and hold ``kT/C`` were not referred through the CDS
+       divider. On SG13G2 at 85 °C with the MIM high, ``Cc = Ch = Cadc =
+       1 pF`` and a divider of 0.31, the clamp gives 0.38 fF and the hold
+       0.25 fF, which with the OTA's 0.93 fF make 1.04 fF against 1 fF.
+     - Blocker
+     - The ADC samples the CDS node directly, the comparator's hold
+       capacitors leave the reading, every term is referred through
+       ``1/g``, ``Cc`` is large so that ``g`` stays above about 0.5, and the
+       ADC's own ``kT/Cadc`` is stated apart.
+     - The sizing's noise budget (``g`` is 0.65 to 0.68 at typical with
+       ``Cc = 4 pF``). Tests: the review's case gives 0.38 fF through
+       ``1/g``, a lower divider gives the larger term in both orders, the
+       sizing's terms equal the independent model's, and a heavier ADC load
+       raises the clamp term although it adds capacitance. The noise bench
+       must refer the same way (pending row ``tubcap:bench:noise``).
+   * - T2
+     - The settling window was taken as 4.9 µs with a non-overlap of up to
+       0.3 µs, and timed from the excitation edge. On SKY130, slow, -40 °C,
+       resistors high, ``Cx = 12 pF``, tau is 0.70 µs with the ADC's load,
+       4.7 µs are left, and 0.12 % remains at the hold edge.
+     - Blocker
+     - The window is timed from the clamp edge, the non-overlap is at most
+       0.1 µs at the slowest corner, and tau is at most 0.71 µs including the
+       ADC's load.
+     - The sizing's settling budget, which sizes the tail for 4.5 µs from
+       the clamp edge at every condition. Test: with the edge 0.1 µs late,
+       0.69 µs passes and 0.72 µs fails, a pair that a window timed from
+       the excitation edge would both pass. The settling bench must keep the
+       rule (pending row ``tubcap:bench:settling``).
+   * - T3
+     - Capacitance from ``SENSE`` to ``VDD`` injects ripple on one side
+       only. 0.2 pF of ESD junction to ``VDD`` gives 4 mV at the output for
+       20 mV of ripple, which is 14 dB.
+     - Serious
+     - ``SENSE`` has no junction or well to ``VDD``, at most 10 fF to
+       ``VDD``, stated in the datasheet and carried in the PSRR bench.
+     - The sizing's PSRR budget, which reproduces the review's 14 dB in its
+       tests and finds that 40 dB allows 15.0 fF on SKY130 and 14.1 fF on
+       SG13G2 with the OTA's own rejection at 55 dB. The bench must carry
+       10 fF (pending row ``tubcap:bench:psrr``).
+   * - T4
+     - PSRR measured after the divider reads about 10 dB better than the
+       reading. An OTA whose CDS difference is 0.6 mV (30.5 dB in the
+       reading) reads 40.6 dB on the pins with ``g = 0.31``.
+     - Serious
+     - The fitted amplitude is referred to the OTA output through ``g``
+       measured in the same run.
+     - The sizing's PSRR budget is referred to the OTA output and prints how
+       much better the pins would read (3.3 dB to 4.0 dB with the chosen
+       ``g``). The bench must refer through ``g`` (pending row
+       ``tubcap:bench:psrr``).
+   * - T5
+     - ``cmp_errors`` of zero can't hold with a quarter-unit hysteresis.
+       Inner ``Cx`` points at whole units leave zero residue at typical, and
+       at MIM +14 % a residue of +0.10 unit sits inside the hysteresis, so
+       one neighbour code always counts as an error.
+     - Serious
+     - Only residues beyond the hysteresis plus four sigma of the offset
+       count, the inner ``Cx`` points lie off whole units, the residue may
+       reach 1.6 units while tracking, and a closed-loop run shows tracking.
+     - The sizing's CDS budget, whose residue range (one unit, the
+       hysteresis and three sigma of the comparator's offset limit) stays at
+       or under 1.45 units on both kits. The transfer bench must keep the
+       rule (pending row ``tubcap:bench:transfer``).

@@ -9,7 +9,7 @@ Tubcap is a Python library of analog layout primitives and the capacitive sensor
 - The SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
 - The `signoff` command, a tool that the project needs and does not install
 
-The Python packages (Jinja2, NumPy, and pytest for the tests) are listed in `pyproject.toml`.
+The Python packages (Jinja2, NumPy, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`.
 
 ## Building and testing
 
@@ -18,7 +18,7 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
-| `make test` | Runs pytest, then `signoff run signoff/cap_afe_sky130.toml` and `signoff run signoff/cap_afe_sg13g2.toml` |
+| `make test` | Runs pytest, the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run signoff/cap_afe_sky130.toml` and `signoff run signoff/cap_afe_sg13g2.toml` |
 
 `make test` fails on any failure, and a pytest run that collects no test counts as one. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
 
@@ -32,6 +32,40 @@ Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is s
 | SIGNOFF ERROR | The configuration could not be read |
 
 A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints.
+
+## Hand sizing
+
+The front end is sized by hand from the kits' own models before its cells are drawn. `python3 -m tubcap.sizing` sweeps gm/ID tables of `nfet_01v8`, `pfet_01v8`, `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice (lengths from the minimum to 4 µm, VGS over the supply, VDS at half of it, at tt, ss and ff and at -40, 27 and 85 °C), measures the bias resistor and the MIM unit at their corners, and prints every budget of the plan at typical and at its own worst of 243 conditions. It then picks the first step of the plan's levers on the current that meets every budget on both kits with 10 % margin on current, noise and settling. `doc/sizing.rst` holds the tables and one gm/ID plot a kit, and is written by `make doc`.
+
+| Target | What it does |
+|---|---|
+| `make tables` | Sweeps the full gm/ID tables into `build/sizing/tables/` (`python3 -m tubcap.sizing.tables`) |
+| `make sizing` | Sweeps the tables and measures the passives afresh, then prints the budgets |
+| `make doc` | The same, and writes `doc/sizing.rst` with its plots |
+
+The command fails on a missing or garbled table and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
+
+The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-20 on 8 cores, where the sweep of the tables took 31 s for SKY130 and 6 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
+
+| Figure at its worst condition | SKY130 | SG13G2 | Limit |
+|---|---|---|---|
+| Average supply current | 5.31 µA (ff, 85 °C, 1.98 V, resistors low) | 4.57 µA (ff, 85 °C, 1.32 V, resistors low) | 6 µA |
+| Capacitance noise, OTA and clamps | 0.866 fF (ff, 85 °C, MIM high) | 0.840 fF (ff, 85 °C, MIM high) | 1 fF |
+| Settling from the clamp edge | 4500 ns | 4500 ns | 5000 ns |
+| Loop gain | 64.7 dB | 39.9 dB | 60 dB (the project's row) |
+
+The SG13G2 loop gain is listed as unmet. The `sg13_lv` devices give gm/gds of only 40 to 50, so a folded cascode without gain boosting stays near 65 dB of open-loop gain.
+
+Two facts of the kits' models shape these numbers. ngspice applies no temperature coefficient to the body of `res_xhigh_po`, whose value is an expression of node voltages, so the sizing reads the body card's own coefficients instead (listed as `tubcap:kit:sky130_resistor_tc`, since every bench sees the resistor flat). The SKY130 pfet stays in weak inversion up to about 0.95 V of VSG at 1 µm, which puts the SKY130 input pair at 631 µm and needs `VCMI` at 0.3 V rather than 0.5 V.
+
+### Independent model
+
+`tubcap.model` computes `kT/C` noise, CDS and the charge transfer with both summing nodes from the equations, and shares no code with the benches or the sizing. Its slow tests compare it with ngspice on each kit's own devices. The following comparisons were run with `python3 -m pytest -m slow tests/test_model.py` on 2026-12-20.
+
+| Comparison | SKY130 | SG13G2 | Bound |
+|---|---|---|---|
+| `kT/C` of a kit nfet switch on a 1 pF kit MIM, ngspice over model (variance) | 0.822 | 1.030 | within 20 % |
+| Charge transfer at 2 pF and 12 pF with one unit of residue, `Vout` | within 0.02 % | within 0.02 % | within 20 % |
 
 ## Cells
 
@@ -85,6 +119,8 @@ Everything that the build and the sign-off write goes under `build/`, and none o
 | `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch (SKY130 only so far) |
 | `build/KIT/` | Rendered cell netlists and benches |
 | `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
+| `build/sizing/tables/KIT/` | The gm/ID tables, one CSV a device, process corner and temperature |
+| `build/sizing/passives/` | The measured passives, `KIT.json`, and the runs behind them |
 
 Each sign-off run also leaves its table of rows and values in `build/signoff/NAME/spec/` (`table.md` and `values.csv`).
 
@@ -92,12 +128,12 @@ Each sign-off run also leaves its table of rows and values in `build/signoff/NAM
 
 | Path | Contents |
 |---|---|
-| `tubcap/` | The library: kit descriptions, sizing, netlist rendering, layout primitives, bench runs and the build |
+| `tubcap/` | The library: kit descriptions, hand sizing, the independent model, netlist rendering, layout primitives, bench runs and the build |
 | `cells/` | One folder per cell with its template, layout recipe, guard declaration and per-kit sizes |
-| `benches/` | Bench templates and their measurement scripts |
+| `benches/` | Bench templates and their measurement scripts, with the sizing's sweeps in `benches/sizing/` and the model's comparisons in `benches/model/` |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
-| `doc/` | The design review table (`design_review.rst`) |
+| `doc/` | The design review table (`design_review.rst`) and the hand-sizing page (`sizing.rst`, generated) |
 | `Makefile` | `make`, `make test` and the developers' targets |
 | `.ci/run` | The CI script, which installs what it uses and runs `make` and `make test` |
 
