@@ -232,6 +232,10 @@ Findings of the second review of the plan
 Findings of the review of the plan's changes
 --------------------------------------------
 
+The figures of the sizing in this table come from the sizing run of
+2026-12-20 (``python3 -m tubcap.sizing --sweep --doc``), which also wrote the
+hand-sizing page.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 9 30 25
@@ -251,8 +255,8 @@ Findings of the review of the plan's changes
        capacitors leave the reading, every term is referred through
        ``1/g``, ``Cc`` is large so that ``g`` stays above about 0.5, and the
        ADC's own ``kT/Cadc`` is stated apart.
-     - The sizing's noise budget (``g`` is 0.65 to 0.68 at typical with
-       ``Cc = 4 pF``). Tests: the review's case gives 0.38 fF through
+     - The sizing's noise budget (``g`` is 0.71 at typical on both kits
+       with ``Cc = 4 pF``). Tests: the review's case gives 0.38 fF through
        ``1/g``, a lower divider gives the larger term in both orders, the
        sizing's terms equal the independent model's, and a heavier ADC load
        raises the clamp term although it adds capacitance. The noise bench
@@ -290,7 +294,7 @@ Findings of the review of the plan's changes
      - The fitted amplitude is referred to the OTA output through ``g``
        measured in the same run.
      - The sizing's PSRR budget is referred to the OTA output and prints how
-       much better the pins would read (3.3 dB to 4.0 dB with the chosen
+       much better the pins would read (2.7 dB to 3.2 dB with the chosen
        ``g``). The bench must refer through ``g`` (pending row
        ``tubcap:bench:psrr``).
    * - T5
@@ -304,5 +308,5 @@ Findings of the review of the plan's changes
        reach 1.6 units while tracking, and a closed-loop run shows tracking.
      - The sizing's CDS budget, whose residue range (one unit, the
        hysteresis and three sigma of the comparator's offset limit) stays at
-       or under 1.45 units on both kits. The transfer bench must keep the
+       or under 1.46 units on both kits. The transfer bench must keep the
        rule (pending row ``tubcap:bench:transfer``).

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from tubcap.sizing import budgets, design, report
-from tubcap.sizing.design import FEMTO, MICRO, NAMED, TYPICAL, Condition, Front, Levers
+from tubcap.sizing.design import FEMTO, NAMED, TYPICAL, Condition, Front, Levers
 
 UT27 = budgets.thermal_voltage(27)
 
@@ -337,3 +337,38 @@ def test_page(tmp_path):
     assert ".. list-table::" in text and "sizing_sky130.png" in text
     plot = doc.plot(chip, steps[-1]["sizing"], EXCERPT, tmp_path / "plot.png")
     assert plot.stat().st_size > 10000
+
+
+def test_headroom_and_gain_by_hand():
+    # Recompute two stacks and the folded cascode's gain from the record's own table points
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    condition = NAMED["slow_cold_res_high"]
+    record = chip.evaluate(condition, sizing)
+    point, gm = record["point"], record["gm"]
+    vdd = 1.62
+    saturation = {role: max(2 / values["gm_id_per_v"], 4 * budgets.thermal_voltage(-40)) for role, values in point.items()}
+    swing = record["swing"]
+    inputs = vdd - chip.vcmi - point["pair"]["vgs_v"] - saturation["tail"]
+    output_low = vdd / 2 - swing - saturation["sink"] - saturation["ncascode"]
+    print(f"input stack {inputs * 1e3:.1f} mV, output low {output_low * 1e3:.1f} mV by hand")
+    assert record["headroom"]["input"] == pytest.approx(inputs)
+    assert record["headroom"]["output_low"] == pytest.approx(output_low)
+
+    # gain: gm1 times the cascoded resistances up and down in parallel
+    gds = {role: gm[role] / point[role]["gm_gds"] for role in gm}
+    down = gm["ncascode"] / gds["ncascode"] / (gds["sink"] + gds["pair"])
+    up = gm["pcascode"] / gds["pcascode"] / gds["top"]
+    gain = gm["pair"] / (1 / down + 1 / up)
+    print(f"OTA gain {20 * math.log10(gain):.2f} dB by hand, {20 * math.log10(record['gain']):.2f} dB in the record")
+    assert record["gain"] == pytest.approx(gain)
+
+
+def test_mismatch_term_by_hand():
+    # three sigma of 48 units of 250 fF at 0.1 % each: 3 x 0.001 x sqrt(48) x 0.25 pF over 10 pF
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    record = chip.evaluate(TYPICAL, sizing)
+    expected = 3 * 0.001 * math.sqrt(48) * 0.25e-12 / 10e-12 * 100
+    print(f"bank mismatch at 12 pF {record['error'][12.0]['mismatch']:.4f} % against {expected:.4f} % by hand")
+    assert record["error"][12.0]["mismatch"] == pytest.approx(expected)

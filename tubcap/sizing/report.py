@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from . import design as front_design
 from .budgets import hysteresis
-from .design import FEMTO, MICRO, NAMED, PICO, TYPICAL, conditions, name_of, worst
+from .design import FEMTO, NAMED, TYPICAL, conditions, name_of, worst
 
 
 @dataclass
@@ -173,14 +173,8 @@ def tables(front, steps, chosen):
     for name, condition in NAMED.items():
         table.rows.append([name, _f(front.resistor(condition)), _f(front.spread(condition, False)),
                            _f(front.spread(condition, True))])
-    for reference in (False, True):
-        every = conditions()
-        high = max(every, key=lambda condition: front.spread(condition, reference))
-        low = min(every, key=lambda condition: front.spread(condition, reference))
-        scheme = "referred to VREF" if reference else "constant-gm core"
-        table.rows.append([f"{scheme}, range", "", f"{_f(front.spread(low, False))} to {_f(front.spread(high, False))}"
-                           if not reference else "", f"{_f(front.spread(low, True))} to {_f(front.spread(high, True))}"
-                           if reference else ""])
+    spreads = {reference: [front.spread(condition, reference) for condition in conditions()] for reference in (False, True)}
+    table.rows.append(["every condition", "", *(f"{_f(min(values))} to {_f(max(values))}" for values in spreads.values())])
     found.append(table)
 
     # levers

@@ -45,7 +45,7 @@ The front end is sized by hand from the kits' own models before its cells are dr
 
 The command fails on a missing or garbled table and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
 
-The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-20 on 8 cores, where the sweep of the tables took 31 s for SKY130 and 6 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
+The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-20 on 8 cores, where the sweep of the tables took 29 s for SKY130 and 6 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
 
 | Figure at its worst condition | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
