@@ -146,6 +146,6 @@ def write(studies, table_folder=tables.FOLDER, folder=None):
     for kit_name, study in studies.items():
         written.append(plot(study["front"], study["chosen"]["sizing"], table_folder, folder / f"sizing_{kit_name}.png"))
     path = folder / PAGE.name
-    path.write_text(page(studies, datetime.date.today().isoformat(), os.cpu_count()))
+    path.write_text(page(studies, datetime.date.today().isoformat(), len(os.sched_getaffinity(0))))
     written.append(path)
     return written

@@ -295,7 +295,7 @@ def sweep(kit_name, folder=FOLDER, jobs=None, processes=PROCESSES, temperatures=
 
     # run one ngspice a job, each on one thread
     written = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(_sweep_one, *arguments): index for index, arguments in enumerate(work)}
         try:
             for future in concurrent.futures.as_completed(futures):
