@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT, bench, kits, netlist
+from . import budgets
 
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
@@ -31,10 +32,6 @@ CGG_FREQUENCY = 1e6
 NOISE_BELOW_FT = 10
 NOISE_LEAST_HZ = 1e4
 FLOOR_A_UM = 1e-12
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 
 # SKY130 cards are in um under the kit's own scale option, SG13G2 cards in metres
 LENGTH_SCALE = {"": "1", "u": "1e-6"}
@@ -213,7 +210,7 @@ def columns(found, length_list, points, temp):
     meaningful = (id_w >= FLOOR_A_UM) & (flat["gm"] / WIDTH_UM >= FLOOR_A_UM)
     if np.any(meaningful & ~(white > 0)):
         raise TableError("a white drain noise of zero or less above the current floor")
-    thermal = 4 * BOLTZMANN * (temp + KELVIN) * np.where(meaningful, flat["gm"], 1.0)
+    thermal = 4 * budgets.BOLTZMANN * budgets.kelvin(temp) * np.where(meaningful, flat["gm"], 1.0)
     gamma = np.where(meaningful, white / thermal, np.nan)
 
     # refuse a ratio that no table can hold
@@ -448,7 +445,7 @@ class Table:
         steepest = float(np.max(slopes[above])) if above.any() else math.nan
         if not steepest > 0:
             raise TableError(f"no rising drain current to take a subthreshold slope from in {self._describe(l)}")
-        return 1 / (steepest * BOLTZMANN * (self.temp + KELVIN) / CHARGE)
+        return 1 / (steepest * budgets.thermal_voltage(self.temp))
 
 
 def main(arguments=None):
