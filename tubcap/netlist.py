@@ -33,11 +33,25 @@ def _card(kit):
     return mos
 
 
+def _mim_card(kit):
+    """The global that writes one MIM card in the kit's own form, top plate first."""
+
+    def mim(name, top, bottom, size):
+        """One card, or one card a unit where size has m units, as the layout draws each unit apart."""
+        form = kit["netlist"]
+        words = kit["passives"]["mim_card"].format(model=kit.device("mim")["model"], width=_number(size["w"]), length=_number(size["l"]))
+        count = size.get("m", 1)
+        names = [f"{form['prefix']}{name}"] if count == 1 else [f"{form['prefix']}{name}_{index}" for index in range(1, count + 1)]
+        return "\n".join(f"{one} {top} {bottom} {words}" for one in names)
+
+    return mim
+
+
 def environment(kit):
     loader = jinja2.FileSystemLoader([str(CELLS), str(BENCHES)])
     env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              trim_blocks=True, lstrip_blocks=True)
-    env.globals.update(kit=kit, mos=_card(kit))
+    env.globals.update(kit=kit, mos=_card(kit), mim=_mim_card(kit))
     return env
 
 
@@ -95,6 +109,29 @@ def transistors(text, kit_name):
         found.append({
             "name": name, "kind": models[words[5]],
             "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
+            "w": _value(settings["w"], unit), "l": _value(settings["l"], unit),
+            "unit_of": name.rsplit("_", 1)[0] if re.search(r"_\d+$", name) else "",
+        })
+    return found
+
+
+def capacitors(text, kit_name):
+    """The MIM cards of a rendered cell as dicts of name, top, bottom, w, l and the device that a unit belongs to."""
+    kit = kits.load(kit_name)
+    model, unit = kit.device("mim")["model"], kit["netlist"]["unit"]
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3] != model:
+            continue
+        settings = {word.split("=")[0].lower(): word for word in words[4:] if "=" in word}
+        if "m" in settings and _value(settings["m"], "") != 1:
+            raise ValueError(f"{words[0]}: the layout draws each unit as a card of its own")
+        if "w" not in settings or "l" not in settings:
+            raise ValueError(f"{words[0]}: a MIM card needs w and l")
+        name = words[0][len(kit["netlist"]["prefix"]):]
+        found.append({
+            "name": name, "top": words[1], "bottom": words[2],
             "w": _value(settings["w"], unit), "l": _value(settings["l"], unit),
             "unit_of": name.rsplit("_", 1)[0] if re.search(r"_\d+$", name) else "",
         })

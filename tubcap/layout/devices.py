@@ -4,10 +4,10 @@ import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .magic import Box, Script, fresh, merged, read_mag, run
+from .magic import Box, Script, fresh, merged, read_mag, rules, run
 
-# Generator settings: no guard ring of its own, gate contact below, metal 1 over source and drain
-OPTIONS = "nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100"
+# Magic types of a generated device when no kit is given
+PLAIN = {"device_diffusion": {"nmos": ["ndiff", "nmos"], "pmos": ["pdiff", "pmos"]}, "device_metal1": ["metal1"]}
 
 
 @dataclass
@@ -50,13 +50,14 @@ def cell_name(kit, key):
 def generate(kit, devices, folder):
     """Draw each distinct device once with the kit's generator and read back its terminals."""
     folder = Path(folder)
+    options = rules(kit, "magic", {"device_options": str})["device_options"]
     keys = sorted({device.key for device in devices})
     script = Script("generated")
     for index, key in enumerate(keys):
         kind, w, l = key
         generator = kit.device(kind)["generator"]
         script.add("box 0 0 0 0")
-        script.add(f"magic::gencell {generator} device{index} w {w} l {l} {OPTIONS}")
+        script.add(f"magic::gencell {generator} device{index} w {w} l {l} {options}")
         script.add(f"puts \"GENERATED {index} [instance list celldef device{index}]\"")
     script.add("writeall force")
     scratch = fresh(folder / "generator")
@@ -69,15 +70,23 @@ def generate(kit, devices, folder):
         generated = scratch / f"{made[str(index)]}.mag"
         named = folder / f"{cell_name(kit, key)}.mag"
         named.write_text(generated.read_text())
-        shapes[key] = measure(named, key[0])
+        shapes[key] = measure(named, key[0], kit)
     return shapes
 
 
-def measure(path, kind):
+def measure(path, kind, kit=None):
+    """Read a generated device back: its outline, one diffusion and three metal 1 terminals.
+
+    The kit names the Magic types that make up the diffusion and the metal 1. A contact type that
+    carries metal 1 must be listed too, because on a kit without local interconnect the metal 1
+    is drawn in pieces around the contacts.
+    """
+    types = rules(kit, "magic", {"device_diffusion": dict, "device_metal1": list}) if kit else PLAIN
+    if kind not in types["device_diffusion"]:
+        raise ValueError(f"no diffusion types for a {kind} device in [magic] device_diffusion")
     drawn = read_mag(path)
-    channel = "nmos" if kind == "nmos" else "pmos"
-    diffusion = merged(drawn["ndiff" if kind == "nmos" else "pdiff"] + drawn[channel])
-    pieces = sorted(merged(drawn["metal1"]), key=lambda box: (box.y0, box.x0))
+    diffusion = merged([box for layer in types["device_diffusion"][kind] for box in drawn.get(layer, [])])
+    pieces = sorted(merged([box for layer in types["device_metal1"] for box in drawn.get(layer, [])]), key=lambda box: (box.y0, box.x0))
     if len(diffusion) != 1 or len(pieces) != 3:
         raise ValueError(f"{path.name}: expected one diffusion and three metal 1 terminals, found {len(diffusion)} and {len(pieces)}")
     gate, first, second = pieces

@@ -92,6 +92,32 @@ class Script:
         return "\n".join(self.lines + ["quit -noprompt", ""])
 
 
+def rules(kit, section, wanted):
+    """Values of one section of the kit description, each checked before it is drawn with.
+
+    wanted is a list of names of lengths in um, or a dict of names and types. A length must be a
+    number and not negative; any other value must have its type and not be empty.
+    """
+    table = kit.get(section)
+    if not isinstance(table, dict):
+        raise ValueError(f"kit {kit.name} has no [{section}] section")
+    if not isinstance(wanted, dict):
+        wanted = dict.fromkeys(wanted, float)
+    found = {}
+    for name, kind in wanted.items():
+        if name not in table:
+            raise ValueError(f"kit {kit.name} has no {name} in [{section}]")
+        value = table[name]
+        if kind is float:
+            good = isinstance(value, (int, float)) and not isinstance(value, bool) and value >= 0
+        else:
+            good = isinstance(value, kind) and bool(value)
+        if not good:
+            raise ValueError(f"kit {kit.name} has {name} = {value!r} in [{section}], which is no {'length' if kind is float else kind.__name__}")
+        found[name] = value
+    return found
+
+
 def fresh(folder):
     """An empty build folder, so that Magic reads no cell of an earlier run."""
     folder = Path(folder)

@@ -1,8 +1,12 @@
 """Channel routing over a row of devices"""
 
+import math
 from dataclasses import dataclass
 
-from .magic import Box
+from .magic import UNIT, Box, rules
+
+ROUTE = ("via1", "via1_end", "via1_side", "m1_area", "via2", "via2_end", "via2_m3", "column", "column_pitch", "track_width", "track_pitch", "track_least")
+LAYERS = dict.fromkeys(("m1", "via1", "m2", "via2", "m3"), str)
 
 
 @dataclass
@@ -15,20 +19,35 @@ class Pin:
     side: str
 
 
-def _via1(script, kit, x, y):
-    rule = kit["route"]
-    half = rule["via1"] / 2
-    script.paint(kit["layers"]["m1"], Box(x - half, y - half - rule["via1_end"], x + half, y + half + rule["via1_end"]))
-    script.paint(kit["layers"]["m2"], Box(x - half, y - half - rule["via1_end"], x + half, y + half + rule["via1_end"]))
-    script.paint(kit["layers"]["via1"], Box(x - half, y - half, x + half, y + half))
+def pad_reach(kit):
+    """How far a Via1's metal 1 pad reaches past its nominal end, on the side its column leaves.
+
+    The pad alone is given the kit's least metal 1 area, because on a short device strip it is most
+    of the metal 1 there.
+    """
+    rule = rules(kit, "route", ROUTE)
+    width, length = rule["via1"] + 2 * rule["via1_side"], rule["via1"] + 2 * rule["via1_end"]
+    short = rule["m1_area"] / width - length
+    return math.ceil(round(short / UNIT, 6)) * UNIT if short > 0 else 0.0
+
+
+def _via1(script, kit, x, y, side=None):
+    """A Via1 and its pads. Given the side that its column leaves, the metal 1 pad reaches that way to its least area."""
+    rule, layers = rules(kit, "route", ROUTE), rules(kit, "layers", LAYERS)
+    half, beside, end = rule["via1"] / 2, rule["via1_side"], rule["via1_end"]
+    pad = Box(x - half - beside, y - half - end, x + half + beside, y + half + end)
+    extra = pad_reach(kit) if side else 0.0
+    script.paint(layers["m1"], Box(pad.x0, pad.y0, pad.x1, pad.y1 + extra) if side == "up" else Box(pad.x0, pad.y0 - extra, pad.x1, pad.y1))
+    script.paint(layers["m2"], pad)
+    script.paint(layers["via1"], Box(x - half, y - half, x + half, y + half))
 
 
 def _via2(script, kit, x, y):
-    rule = kit["route"]
+    rule, layers = rules(kit, "route", ROUTE), rules(kit, "layers", LAYERS)
     half = rule["via2"] / 2
-    script.paint(kit["layers"]["m2"], Box(x - half, y - half - rule["via2_end"], x + half, y + half + rule["via2_end"]))
-    script.paint(kit["layers"]["m3"], Box(x - half - rule["via2_m3"], y - half - rule["via2_m3"], x + half + rule["via2_m3"], y + half + rule["via2_m3"]))
-    script.paint(kit["layers"]["via2"], Box(x - half, y - half, x + half, y + half))
+    script.paint(layers["m2"], Box(x - half, y - half - rule["via2_end"], x + half, y + half + rule["via2_end"]))
+    script.paint(layers["m3"], Box(x - half - rule["via2_m3"], y - half - rule["via2_m3"], x + half + rule["via2_m3"], y + half + rule["via2_m3"]))
+    script.paint(layers["via2"], Box(x - half, y - half, x + half, y + half))
 
 
 def check_columns(pins, least):
@@ -114,7 +133,7 @@ def route(script, kit, pins, top, bottom, right, mirror=None):
     image gets a column on each side.
     Returns {net: track boxes}.
     """
-    rule = kit["route"]
+    rule, layers = rules(kit, "route", ROUTE), rules(kit, "layers", LAYERS)
     check_columns(pins, rule["column_pitch"])
     if mirror:
         mirror.check(pins)
@@ -148,10 +167,10 @@ def route(script, kit, pins, top, bottom, right, mirror=None):
     # drop each pin to its track
     columns = {}
     for pin in pins:
-        _via1(script, kit, pin.x, pin.y)
+        _via1(script, kit, pin.x, pin.y, pin.side)
         y = track_y[pin.side, pin.net]
         half = rule["column"] / 2
-        script.paint(kit["layers"]["m2"], Box(pin.x - half, min(pin.y, y), pin.x + half, max(pin.y, y)))
+        script.paint(layers["m2"], Box(pin.x - half, min(pin.y, y), pin.x + half, max(pin.y, y)))
         _via2(script, kit, pin.x, y)
         columns.setdefault((pin.side, pin.net), []).append(pin.x)
 
@@ -160,7 +179,7 @@ def route(script, kit, pins, top, bottom, right, mirror=None):
         low, high = track_y["down", net], track_y["up", net]
         half = rule["column"] / 2
         for x in xs:
-            script.paint(kit["layers"]["m2"], Box(x - half, low, x + half, high))
+            script.paint(layers["m2"], Box(x - half, low, x + half, high))
             _via2(script, kit, x, low)
             _via2(script, kit, x, high)
             columns["down", net].append(x)
@@ -174,6 +193,6 @@ def route(script, kit, pins, top, bottom, right, mirror=None):
         box = Box(min(xs) - end, y - half, max(xs) + end, y + half)
         if box.width < rule["track_least"]:
             box = Box(box.cx - rule["track_least"] / 2, box.y0, box.cx + rule["track_least"] / 2, box.y1)
-        script.paint(kit["layers"]["m3"], box)
+        script.paint(layers["m3"], box)
         tracks.setdefault(net, []).append(box)
     return tracks

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from .devices import Device, Shape
+from .magic import rules
 from .route import Pin
 
 
@@ -21,13 +22,17 @@ class Placed:
         return getattr(self.shape, which).moved(self.x, self.y)
 
     def pins(self, kit):
-        """Source and drain go up from the tops of their strips, the gate goes down from below its contact."""
-        rule = kit["route"]
+        """Source and drain go up from the tops of their strips, the gate goes down from below its contact.
+
+        A strip shorter than the via's pad gets the pad on its bottom edge instead, so that the pad
+        rises above the device rather than hanging down beside the gate contact.
+        """
+        rule = rules(kit, "route", ("via1", "via1_end", "gate_drop"))
         reach = rule["via1"] / 2 + rule["via1_end"]
         found = []
         for which, net in (("source", self.device.source), ("drain", self.device.drain)):
             strip = self.terminal(which)
-            found.append(Pin(net, strip.cx, strip.y1 - reach, "up"))
+            found.append(Pin(net, strip.cx, max(strip.y1 - reach, strip.y0 + reach), "up"))
         gate = self.terminal("gate")
         found.append(Pin(self.device.gate, gate.cx, gate.cy - rule["gate_drop"], "down"))
         return found

@@ -8,7 +8,7 @@ encloses = ["MHBP2", "MHBP1", "MISP", "MRXP", "MRLP", "MLPP"]
 
 [[ring]]
 name = "nmos_isolation"
-kind = "deep_nwell"
+kind = "isolated"
 net = "VSS"
 well_net = "VDD"
 encloses = ["MHBN2", "MHBN1", "MISN", "MLNP", "MINP", "MTAIL", "MINN", "MLNN", "MIRN", "MHQN1", "MHQN2"]

@@ -1,5 +1,5 @@
 [[ring]]
 name = "core"
-kind = "deep_nwell"
+kind = "isolated"
 net = "VSS"
 encloses = ["M1"]

@@ -1,0 +1,8 @@
+# One n-MOS in a substrate ring
+
+[[ring]]
+name = "guard"
+kind = "ptap"
+net = "VSS"
+encloses = ["MN"]
+dummies = 1.5

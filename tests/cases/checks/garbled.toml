@@ -1,0 +1,4 @@
+# Not TOML
+
+[[ring]
+name = "guard"

@@ -1,0 +1,6 @@
+# One n-MOS in a substrate ring
+
+[[ring]]
+name = "guard"
+kind = "ptap"
+encloses = ["MN"]

@@ -1,0 +1,7 @@
+# One n-MOS in an isolated ring
+
+[[ring]]
+name = "guard"
+kind = "isolated"
+net = "VSS"
+encloses = ["MN"]

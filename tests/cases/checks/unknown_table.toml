@@ -1,0 +1,4 @@
+# Neither rings nor shields
+
+[[guard]]
+name = "guard"

@@ -1,0 +1,13 @@
+# Shield declaration case: broken
+
+[[shield]]
+name = "route"
+net = "VSS"
+wire = "SIG"
+layer = "m3"
+below = "m2"
+above = "m4"
+width = 0.5
+spacing = 0.5
+shield_width = 0.5
+path = [[0.0, 0.0], [40.0, 0.0

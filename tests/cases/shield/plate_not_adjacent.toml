@@ -1,0 +1,13 @@
+# Shield declaration case: plate_not_adjacent
+
+[[shield]]
+name = "route"
+net = "VSS"
+wire = "SIG"
+layer = "m3"
+below = "m1"
+above = "m4"
+width = 0.5
+spacing = 0.5
+shield_width = 0.5
+path = [[0.0, 0.0], [40.0, 0.0], [40.0, 20.0], [80.0, 20.0]]

@@ -9,7 +9,7 @@ Tubcap is a Python library of analog layout primitives and the capacitive sensor
 - The SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
 - The `signoff` command, a tool that the project needs and does not install
 
-The Python packages (Jinja2, NumPy, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`.
+The Python packages (Jinja2, NumPy, KLayout's `klayout` module for the ring and shield check, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`.
 
 ## Building and testing
 
@@ -18,7 +18,7 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
-| `make test` | Runs pytest, the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run signoff/cap_afe_sky130.toml` and `signoff run signoff/cap_afe_sg13g2.toml` |
+| `make test` | Runs pytest, the ring and shield check (`make guards`), the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml` |
 
 `make test` fails on any failure, and a pytest run that collects no test counts as one. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
 
@@ -67,9 +67,87 @@ Two facts of the kits' models shape these numbers. ngspice applies no temperatur
 | `kT/C` of a kit nfet switch on a 1 pF kit MIM, ngspice over model (variance) | 0.822 | 1.030 | within 20 % |
 | Charge transfer at 2 pF and 12 pF with one unit of residue, `Vout` | within 0.02 % | within 0.02 % | within 20 % |
 
+## Layout primitives
+
+The primitives in `tubcap.layout` place devices that each kit's own Magic generators draw, and write the Magic Tcl that joins them. A cell's recipe calls them with the kit description, so the same recipe draws on both kits. Rule values such as tap widths, via sizes and track pitches come from the kit files, with the rule that sets each one named beside it.
+
+| Primitive | Module | What it draws |
+|---|---|---|
+| Device | `devices.py` | One unit from the kit's generator, with one finger, its gate contact below and metal 1 over source and drain |
+| Differential pair | `pair.py` | Units in the order A B B A with a dummy at each end, and the tail's units between the middle ones |
+| Cascoded current mirror | `mirror.py` | Reference and output units in one row, in a common-centroid order with a dummy at each end, and the cascode units in a row of their own above them in the same order. Any integer ratio, NMOS or PMOS |
+| MIM array | `capacitors.py` | Units from the kit's MIM generator, groups placed in pairs mirrored through the centre, a ring of dummy units with both plates on `VSS`, and each group's plates routed to its ports |
+| Guard ring | `guard.py` | A p-tap ring, an n-tap ring in n-well, or an isolated ring, drawn around the devices that a cell's `guards.toml` declares |
+| Shielded route | `shield.py` | A signal wire on metal 3 with a shield wire beside it on each side, plates on metal 2 below and metal 4 above, all tied together by vias every 1 µm, along a path with square bends |
+| Channel router | `route.py` | Metal 2 columns from each terminal to metal 3 tracks above and below a row, optionally mirrored about the cell's axis |
+
+When both counts of a mirror are odd, no common-centroid order exists. The mirror then takes the order with the least centroid offset, which is (a + b) / (2ab) of a unit pitch for a reference units and b output units (1:3 gives O O R O, 2/3 of a pitch off). The recipe prints the order and the offset of each mirror as it draws.
+
+The MIM array gives each group the same stubs at every unit, and each group's tracks reach only its own units, so the wiring of a group grows with its unit count. An even group count is centred exactly. An odd group takes the centre unit where the array has one, or otherwise shares the innermost free pair.
+
+### Guard rings
+
+A cell declares its rings in `cells/CELL/guards.toml`: the kind, the net, the devices or rings that each ring encloses, and the number of dummies inside it. The recipe reads the declaration to draw the rings, and the ring and shield check reads the same file. The three kinds are the following.
+
+| Kind | SKY130 | SG13G2 |
+|---|---|---|
+| `ptap` | P-tap ring on `net` | P-tap ring on `net` |
+| `ntap` | N-tap ring in n-well on `net` | N-tap ring in n-well on `net` |
+| `isolated` | P-tap ring in a p-well over deep n-well, inside an n-well ring with its own n-tap on `well_net` | P-tap ring in a p-well over the buried n-layer (nBuLay), inside an n-well ring with its own n-tap on `well_net` |
+
+On SG13G2 the isolated ring is the kit's isolated NMOS form. An nBuLay rectangle lies under the hole of a closed n-well ring and reaches 1.0 µm under the ring, and the hole is the isolated p-well. This form was chosen because both LVS tools still read each transistor in it as an ordinary `sg13_lv_nmos` whose bulk is the isolated p-well. The kit's KLayout LVS deck derives the isolated p-well as nBuLay inside the n-well holes and takes the transistor's well terminal from any p-well, the isolated one included (`general_derivations.lvs` and `mos_extraction.lvs`). Its `isolbox` diode is extracted only where a recognition marker and an `isolbox` text are drawn, and the ring draws neither. Magic's extraction cuts the substrate at nBuLay (Magic's `dnwell`), so the p-well over it is a node of its own. The values come from the kit's rules nmosi.b (nBuLay enclosure of the isolated p-well's active, 1.24 µm, drawn 1.39 µm), nmosi.c (n-well space to it, 0.39 µm), nmosi.d (ring width over nBuLay, 0.62 µm, drawn 1.0 µm), NBL.f (0.5 µm to an unrelated p-tap, drawn 0.69 µm) and NW.e (0.24 µm), read in the kit's KLayout DRC documentation and rule decks. Magic's own DRC, which `signoff` does not run on this kit, flags NBL.e wherever a neighbouring ring's n-tap on the same net lies within 1 µm of the nBuLay, because its rule does not know nets. The kit's KLayout deck checks NBL.e against unrelated n-taps only and passes.
+
+### Ring and shield check
+
+Extraction cannot see a missing ring or an open shield, so `python3 -m tubcap.checks --kit KIT [--cell CELL]` reads each cell's GDS and its `guards.toml` with KLayout's Python module and holds the one to the other. `make guards` runs it on every cell that declares rings or shields, except the comparator on SG13G2, which is not drawn there yet.
+
+For each ring it finds a closed loop of tap and a closed loop of metal 1 over it, follows the loop through contacts, vias and metals to a port label to read its net, and compares the transistors inside the loop with the declared ones by kind, W and L. An isolated ring also needs the isolation layer under its whole hole and the n-well ring with its own n-tap loop on `well_net`. A ring around rings must hold the rings that it declares. For each shield it checks that the wire covers its declared path, that shield-net metal covers the bands beside it on the same metal and the whole swath on the metals below and above, and that every piece is tied to the shield net.
+
+The check fails on a gap of one grid step (5 nm) in any loop or shield, on a missing ring, on a ring on the wrong net, on a device too many or too few, on a shield cut short, and on a missing or garbled GDS, schematic or declaration, or a missing `klayout` module. Because it matches devices by kind and size, it cannot tell a device from another of the same size in another ring, which is left to LVS and listed in `signoff/pending`.
+
+The planted fault `guard_ring_deleted` in `signoff/cap_afe_sky130.toml` stops the comparator's recipe from drawing its isolated ring while the declaration stays. The check then reports `ring nmos_isolation: FAIL, missing from the GDS` and the substrate ring's failure to find it.
+
+### Primitive cells
+
+One small cell of each primitive is signed off on each kit by `signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml`, on the front end's three corners. Each passes drc, lvs and pex.
+
+| Cell | Contents |
+|---|---|
+| `cascoded_mirror_1to4` | An NMOS 1:4 cascoded mirror in an isolated ring and a PMOS 1:4 cascoded mirror in an n-tap ring, both in a substrate ring. Mirror units are 2/2 µm (SG13G2 NMOS 1/4 µm) and cascode units 2/1 µm, each row in the order O O R O O with a dummy at each end |
+| `mim_array_4x4` | Sixteen units of the MIM unit nearest 250 fF (11.03 µm square on SKY130, 12.86 µm on SG13G2) in groups of 4 and 12, in the pattern below, inside a ring of 20 dummy units |
+| `shielded_route_100um` | 100 µm of shielded route with two bends. The wire is 0.5 µm wide, with 0.5 µm to each shield wire of 0.5 µm. An antenna diode to `VSS` at the far end (`diode_pw2nd_05v5` or `dantenna`, 0.45 µm square) stands for the protection that the sense line carries, and lets LVS see a device on the wire |
+
+```
+. . . . . .
+. B B B B .
+. A A B B .
+. B B A A .
+. B B B B .
+. . . . . .
+```
+
+The project's rows in these configurations hold each mirror's output within 1 % of four times its reference (1 µA in, output at half the supply, cascode gates a sixth of the supply beyond the mirror gates), and the ratio of the array's two groups after extraction within 0.1 % of the drawn ratio, which is the bank's mismatch allocation. The `array` bench (`benches/array/measure.py`) runs the schematic and the extracted netlist in ngspice with the sign-off's models at each corner, and measures each group between its plates with every other port grounded.
+
+The figures below come from `signoff run -v signoff/primitives_sky130.toml` and `signoff run -v signoff/primitives_sg13g2.toml`, run on 2026-12-20.
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| `cascoded_mirror_1to4` area, wiring capacitance | 939.7 µm², 188.4 fF | 1078.2 µm², 84.4 fF |
+| NMOS output error, worst corner | +0.034 % (fast_cold) | +0.418 % (fast_cold) |
+| PMOS output error, worst corner | -0.011 % (slow_hot) | +0.036 % (fast_cold) |
+| `mim_array_4x4` area, wiring capacitance | 9876.8 µm², 493.0 fF | 11716 µm², 317.8 fF |
+| Group A (4 units), drawn and extracted at typical | 999.9 fF, 1048.9 fF (+4.90 %) | 1000.5 fF, 1007.6 fF (+0.71 %) |
+| Group B (12 units), drawn and extracted at typical | 2999.8 fF, 3148.2 fF (+4.95 %) | 3001.5 fF, 3023.4 fF (+0.73 %) |
+| Ratio of A to B after extraction against drawn, worst corner | -0.050 % (fast_cold) | -0.022 % (fast_cold) |
+| `shielded_route_100um` area, wiring capacitance | 1866.3 µm², 35.7 fF | 1861.3 µm², 30.3 fF |
+
+The route's wiring capacitance is all between `SIG` and its shield, because the cell holds no other net. A hand estimate from Magic's per-area, fringe and sidewall values for a 0.5 µm wire between the plates gives 47.5 fF on SKY130 and 41.2 fF on SG13G2. Magic's extraction comes out 25 % lower, because the shield wires beside the signal take part of its fringe to the plates. In a separate Magic run with other nets drawn over, under and beside the whole cell, `SIG` saw 0.15 fF to them on SKY130 and 0.13 fF on SG13G2, all through the unshielded 1 µm and 2.6 µm at its two ends.
+
+On SKY130 most of each group's 4.9 % above its drawn value lies inside the generator's unit itself: Magic extracts 11.4 fF between the plates of a lone unit (1.25 fF on SG13G2). Whether the kit's model already counts that fringe in its perimeter term has not been checked. The ratio, which the reading depends on, moves by only 0.05 %.
+
 ## Cells
 
-Only the comparator is built so far. The other cells of the front end are rows of `signoff/pending`.
+Only the comparator of the front end is built so far. The other cells of the front end are rows of `signoff/pending`.
 
 ### strongarm_comparator
 
@@ -116,7 +194,7 @@ Everything that the build and the sign-off write goes under `build/`, and none o
 
 | Path | Contents |
 |---|---|
-| `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch (SKY130 only so far) |
+| `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch (the comparator on SKY130 only so far) |
 | `build/KIT/` | Rendered cell netlists and benches |
 | `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
 | `build/sizing/tables/KIT/` | The gm/ID tables, one CSV a device, process corner and temperature |
@@ -128,10 +206,10 @@ Each sign-off run also leaves its table of rows and values in `build/signoff/NAM
 
 | Path | Contents |
 |---|---|
-| `tubcap/` | The library: kit descriptions, hand sizing, the independent model, netlist rendering, layout primitives, bench runs and the build |
+| `tubcap/` | The library: kit descriptions, hand sizing, the independent model, netlist rendering, layout primitives, the ring and shield check, bench runs and the build |
 | `cells/` | One folder per cell with its template, layout recipe, guard declaration and per-kit sizes |
-| `benches/` | Bench templates and their measurement scripts, with the sizing's sweeps in `benches/sizing/` and the model's comparisons in `benches/model/` |
-| `signoff/` | Sign-off configurations, the locked limits and `pending` |
+| `benches/` | Bench templates and their measurement scripts, with the sizing's sweeps in `benches/sizing/`, the model's comparisons in `benches/model/` and the MIM array's group measurement in `benches/array/` |
+| `signoff/` | Sign-off configurations of the front end (`cap_afe_KIT.toml`) and of the primitive cells (`primitives_KIT.toml`), the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
 | `doc/` | The design review table (`design_review.rst`) and the hand-sizing page (`sizing.rst`, generated) |
 | `Makefile` | `make`, `make test` and the developers' targets |
@@ -139,7 +217,7 @@ Each sign-off run also leaves its table of rows and values in `build/signoff/NAM
 
 ## Open items
 
-`signoff/pending` lists what is not met yet, one row a line: a key, then a plain reason of three words or more. Lines that start with `#` are comments. Keys that start with a configuration's name (`cap_afe_sky130`, `cap_afe_sg13g2`) are taken from the locked list and may be narrowed or dropped, never widened. Keys that start with `tubcap:` are the project's own, such as the parts of the statement of work that are not built yet. A failure that is covered by a row turns SIGNOFF FAIL into SIGNOFF OPEN. Note that `signoff` refuses a row under which nothing fails, so you must remove a row as soon as its item is met.
+`signoff/pending` lists what is not met yet, one row a line: a key, then a plain reason of three words or more. Lines that start with `#` are comments. Keys that start with a configuration's name (`cap_afe_sky130`, `cap_afe_sg13g2`) are taken from the locked list and may be narrowed or dropped, never widened. The locked list names no primitives configuration, so those must pass whole. Keys that start with `tubcap:` are the project's own, such as the parts of the statement of work that are not built yet. A failure that is covered by a row turns SIGNOFF FAIL into SIGNOFF OPEN. Note that `signoff` refuses a row under which nothing fails, so you must remove a row as soon as its item is met.
 
 ## Locked files
 
