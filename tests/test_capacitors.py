@@ -178,7 +178,7 @@ def test_measure_garbled_netlist(tmp_path, name):
         module.measure("sky130", schematic, CASES / name, tmp_path)
 
 
-@pytest.mark.parametrize("name", ["garbled_result.log", "negative_result.log"])
+@pytest.mark.parametrize("name", ["garbled_result.txt", "negative_result.txt"])
 def test_measure_unparsed_result(name):
     module = measurement()
     print(f"reading {name}")
@@ -261,8 +261,7 @@ def test_signoff_inputs_garbled_temperature():
 
 @pytest.mark.slow
 def test_measure_matches_hand_calculation(tmp_path):
-    """The schematic's groups against the sizing run's unit times the count."""
-    from tubcap.sizing import passives
+    """The schematic's groups against the count times the 250 fF that the unit was sized to."""
     module = measurement()
     for kit_name in ("sky130", "sg13g2"):
         kit = kits.load(kit_name)
@@ -270,7 +269,7 @@ def test_measure_matches_hand_calculation(tmp_path):
         cell, ports = module.subcircuit(text, CELL)
         groups = module.groups_of(text, kit_name, CELL)
         found = module.simulate(kit, cell, ports, text, sorted(groups), tmp_path / kit_name, f"{CELL}-drawn")
-        unit = passives.load(kit_name).mim.unit_ff[("typ", 27)]
+        unit = 250.0
         for pair, count in groups.items():
             print(f"{kit_name} {pair[0]}: {found[pair]:.1f} fF in ngspice, {count} x {unit:.2f} fF = {count * unit:.1f} fF by hand")
             assert found[pair] == pytest.approx(count * unit, rel=0.02)

@@ -51,10 +51,27 @@ def test_ring_declarations_refused(name):
         guard.declared(CASES / name)
 
 
+@pytest.mark.parametrize("value", ["-1", "1.5", "true", '"two"'])
+def test_ring_dummies_refused(tmp_path, value):
+    print(f"a ring declaring dummies = {value}")
+    path = tmp_path / "guards.toml"
+    path.write_text(f'[[ring]]\nname = "a"\nkind = "ptap"\nnet = "VSS"\nencloses = ["M1"]\ndummies = {value}\n')
+    with pytest.raises(ValueError, match="no count"):
+        guard.declared(path)
+
+
+def test_ring_split_refuses_mixed():
+    rings = [guard.Ring("a", "ptap", "VSS", ["M1"]), guard.Ring("b", "ptap", "VSS", ["a", "M2"])]
+    with pytest.raises(ValueError, match="both devices and rings"):
+        guard.split(rings)
+    around_devices, around_rings = guard.split([rings[0], guard.Ring("c", "ptap", "VSS", ["a"])])
+    assert [ring.name for ring in around_devices] == ["a"] and [ring.name for ring in around_rings] == ["c"]
+
+
 def test_comparator_ring_declaration():
     rings = guard.declared(ROOT / "cells" / "strongarm_comparator" / "guards.toml")
     assert [ring.kind for ring in rings] == ["ntap", "isolated", "ntap", "ptap"]
-    assert rings[1].well_net == "VDD" and rings[1].net == "VSS"
+    assert rings[1].well_net == "VDD" and rings[1].net == "VSS" and rings[1].dummies == 2
     assert rings[3].encloses == [ring.name for ring in rings[:3]]
 
 

@@ -1,6 +1,5 @@
 """Cascoded 1:4 mirror layout"""
 
-import tomllib
 from pathlib import Path
 
 from tubcap import kits, netlist
@@ -25,17 +24,6 @@ def drawn(card):
 
 def units_of(cards, name):
     return [card for card in cards.values() if card["unit_of"] == name] or [cards[name]]
-
-
-def dummies_declared(path):
-    """{ring name: dummy count} of the guard declaration."""
-    with Path(path).open("rb") as stream:
-        table = tomllib.load(stream)
-    found = {entry["name"]: entry.get("dummies", 0) for entry in table.get("ring", [])}
-    for name, count in found.items():
-        if not isinstance(count, int) or isinstance(count, bool) or count < 0:
-            raise ValueError(f"ring {name} declares dummies = {count!r}, which is no count")
-    return found
 
 
 def plan(cards, rings):
@@ -67,17 +55,12 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
     folder = fresh(folder)
     cards = {card["name"]: card for card in netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)}
     rings = guard.declared(guards)
-    counts = dummies_declared(guards)
-    names = {ring.name for ring in rings}
-    around_devices = [ring for ring in rings if not set(ring.encloses) & names]
-    around_rings = [ring for ring in rings if set(ring.encloses) <= names]
-    if len(around_devices) + len(around_rings) != len(rings):
-        raise ValueError("a ring encloses both devices and rings")
+    around_devices, around_rings = guard.split(rings)
     plans = plan(cards, rings)
     for ring in around_devices:
         rows = plans[ring.name][1]
-        if counts[ring.name] != rows.dummies:
-            raise ValueError(f"ring {ring.name} declares {counts[ring.name]} dummies and holds {rows.dummies}")
+        if ring.dummies != rows.dummies:
+            raise ValueError(f"ring {ring.name} declares {ring.dummies} dummies and holds {rows.dummies}")
         offset = mirror.centroid_offset(rows.labels)
         print(f"{kit.name}: {ring.name} order {' '.join(rows.labels)}, centroid offset {offset:+.3f} pitch, {rows.dummies} dummies"
               + ("" if abs(offset) < 1e-9 else ", since these counts have no common-centroid order"), flush=True)

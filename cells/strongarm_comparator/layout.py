@@ -64,11 +64,7 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
     cards = {card["name"]: card for card in netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)}
     ordered = expand(cards)
     rings = guard.declared(guards)
-    names = {ring.name for ring in rings}
-    around_devices = [ring for ring in rings if not set(ring.encloses) & names]
-    around_rings = [ring for ring in rings if set(ring.encloses) <= names]
-    if len(around_devices) + len(around_rings) != len(rings):
-        raise ValueError("a ring encloses both devices and rings")
+    around_devices, around_rings = guard.split(rings)
     for name, _ in ordered:
         if sum(name in ring.encloses for ring in around_devices) != 1:
             raise ValueError(f"{name} must lie in exactly one ring of devices")

@@ -20,6 +20,7 @@ class Ring:
     net: str
     encloses: list
     well_net: str = ""
+    dummies: int = 0
 
 
 def declared(path):
@@ -29,7 +30,9 @@ def declared(path):
         table = tomllib.load(stream)
     rings = []
     for entry in table.get("ring", []):
-        ring = Ring(entry["name"], entry["kind"], entry["net"], list(entry["encloses"]), entry.get("well_net", ""))
+        ring = Ring(entry["name"], entry["kind"], entry["net"], list(entry["encloses"]), entry.get("well_net", ""), entry.get("dummies", 0))
+        if not isinstance(ring.dummies, int) or isinstance(ring.dummies, bool) or ring.dummies < 0:
+            raise ValueError(f"{path.name}: ring {ring.name} declares dummies = {ring.dummies!r}, which is no count")
         if ring.kind not in KINDS:
             raise ValueError(f"{path.name}: ring {ring.name} has kind {ring.kind!r}; the kinds are {', '.join(KINDS)}")
         if ring.kind == "isolated" and not ring.well_net:
@@ -41,6 +44,16 @@ def declared(path):
     if len(set(names)) != len(names):
         raise ValueError(f"{path.name}: ring names repeat")
     return rings
+
+
+def split(rings):
+    """(rings around devices, rings around rings), refusing a ring that encloses both."""
+    names = {ring.name for ring in rings}
+    around_devices = [ring for ring in rings if not set(ring.encloses) & names]
+    around_rings = [ring for ring in rings if set(ring.encloses) <= names]
+    if len(around_devices) + len(around_rings) != len(rings):
+        raise ValueError("a ring encloses both devices and rings")
+    return around_devices, around_rings
 
 
 def sides(inner, width):
