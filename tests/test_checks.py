@@ -540,16 +540,26 @@ def test_comparator_passes(comparator):
 
 
 @pytest.mark.slow
+def test_comparator_passes_on_sg13g2(tmp_path):
+    print("the clean comparator on sg13g2")
+    tree = copied_tree(tmp_path)
+    draw(tree, COMPARATOR, "sg13g2")
+    code, output = check_drawn("sg13g2", COMPARATOR, tree)
+    assert code == 0 and output.count(": pass,") == 4
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("patch, ring, words", [
     ("guard_ring_deleted.patch", "nmos_isolation", "missing from the GDS"),
     ("check_tap_gap.patch", "substrate", "is open, so no closed p-tap loop holds"),
     ("check_metal1_gap.patch", "substrate", "has no closed metal 1 loop over it"),
 ])
-def test_comparator_fault_fails(patch, ring, words, tmp_path):
-    print(f"the comparator with {patch}")
+def test_comparator_fault_fails(kit_name, patch, ring, words, tmp_path):
+    print(f"the comparator on {kit_name} with {patch}")
     tree = copied_tree(tmp_path, patch)
-    draw(tree, COMPARATOR, "sky130")
-    code, output = check_drawn("sky130", COMPARATOR, tree)
+    draw(tree, COMPARATOR, kit_name)
+    code, output = check_drawn(kit_name, COMPARATOR, tree)
     line = next(line for line in output.splitlines() if f"ring {ring}:" in line)
     assert code == 1 and "FAIL" in line and words in line
 

@@ -123,32 +123,36 @@ def test_pair_units_with_dummies():
     assert {drawn[0].drain, drawn[0].gate, drawn[0].source} == {"VSS"}
 
 
-def test_layout_refuses_kit_without_recipe():
+def test_layout_refuses_kit_without_recipe(monkeypatch):
     from tubcap import build
 
     module = build.recipe("strongarm_comparator")
+    monkeypatch.setattr(module, "KITS", ("sky130",))
     with pytest.raises(ValueError, match="no layout for kit sg13g2"):
         module.build("sg13g2", ROOT / "build" / "unused")
 
 
 @pytest.mark.slow
 @pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
-def test_comparator_layout(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_comparator_layout(tmp_path, kit_name):
     klayout = pytest.importorskip("klayout.db")
     from tubcap import build
 
-    print("drawing the comparator for sky130")
-    path = build.recipe("strongarm_comparator").build("sky130", tmp_path)
+    print(f"drawing the comparator for {kit_name}")
+    kit = kits.load(kit_name)
+    path = build.recipe("strongarm_comparator").build(kit_name, tmp_path)
     layout = klayout.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     assert top.name == "strongarm_comparator"
-    labels = {shape.text.string for shape in top.shapes(layout.layer(70, 5)).each() if shape.is_text()}
-    labels |= {shape.text.string for shape in top.shapes(layout.layer(70, 16)).each() if shape.is_text()}
+    labels = set()
+    for number in kit["gds"]["labels"]["m3"]:
+        labels |= {shape.text.string for shape in top.shapes(layout.layer(*number)).each() if shape.is_text()}
     print(f"labels on metal 3: {sorted(labels)}")
     assert {"CLK", "INP", "INN", "CMP", "VDD", "VSS"} <= labels
-    deep_nwell = top.begin_shapes_rec(layout.layer(64, 18))
-    assert not deep_nwell.at_end(), "the comparator's NMOS must sit in deep n-well"
+    isolation = top.begin_shapes_rec(layout.layer(*kit["gds"]["isolation"]))
+    assert not isolation.at_end(), "the comparator's NMOS must sit in the kit's isolation"
 
 
 @pytest.mark.parametrize("name", ["comparator_rings_without_tail.toml", "comparator_rings_tail_twice.toml"])
@@ -195,6 +199,21 @@ def test_mirror_rows_in_either_order(spans):
     assert rows["c"] == 0
     assert rows["n"] == rows["p"] + 1 and rows["m"] == rows["q"] + 1
     assert abs(rows["q"] - rows["p"]) == 3
+
+
+@pytest.mark.parametrize("spans", [{"c": [-2, 2], "xp": [-3, 1], "xn": [-1, 3]}, {"xn": [-1, 3], "xp": [-3, 1], "c": [-2, 2]}])
+def test_loose_partners_take_paired_rows(spans):
+    print("xp and xn are left out of the mirror check and still get paired rows, with a free row each side")
+    mirror = route.Mirror(0.0, {"xp": "xn", "xn": "xp"}, loose=("xp", "xn"))
+    rows = route._rows(spans, 0.5, mirror)
+    print(f"rows {rows}")
+    assert rows == {"c": 0, "xp": 2, "xn": 3}
+
+
+def test_level_partners_take_rows_by_name():
+    print("partners whose pins lie level take their rows by name")
+    mirror = route.Mirror(0.0, {"INP": "INN", "INN": "INP"}, loose=("INP", "INN"))
+    assert route._rows({"INP": [-2, 2], "INN": [-1, 1]}, 0.5, mirror) == {"INN": 0, "INP": 1}
 
 
 def test_mirror_rows_share_when_apart():

@@ -48,6 +48,13 @@ def plan(cards, rings):
     return found
 
 
+def dummies(kit_name):
+    """The devices that the layout draws and the schematic doesn't: each mirror's end dummies."""
+    cards = {card["name"]: card for card in netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)}
+    plans = plan(cards, guard.declared(HERE / "guards.toml"))
+    return [device for _, rows in plans.values() for device in rows.mirror + rows.cascode if device.name not in cards]
+
+
 def build(kit_name, folder, guards=HERE / "guards.toml"):
     kit = kits.load(kit_name)
     if kit.name not in KITS:

@@ -8,7 +8,7 @@ from tubcap.layout import devices, guard, pair, route, row
 from tubcap.layout.magic import UNIT, Box, Script, fresh, run, snap
 
 CELL = "strongarm_comparator"
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 HERE = Path(__file__).resolve().parent
 PORTS = ["CLK", "INP", "INN", "CMP", "VDD", "VSS"]
 
@@ -22,6 +22,8 @@ TAIL = "MTAIL"
 # Nets drawn as each other's mirror image; the pair's own nets stay out, since A B B A is its own image
 MIRRORED = {"latp": "latn", "set": "rst", "cmpb": "CMP", "norb": "norq"}
 LOOSE = ("xp", "xn", "INP", "INN")
+# The pair's own nets, whose tracks are still laid side by side with a free row each side
+LOOSE_PARTNERS = {"xp": "xn", "INP": "INN"}
 
 # Ring ties, on the outer top corners of the side rings and on both of the middle ones
 TIES = {"pmos_set_side": ("left",), "pmos_reset_side": ("right",)}
@@ -54,6 +56,12 @@ def expand(cards):
     if missing := set(cards) - {device.name for _, device in found}:
         raise ValueError(f"devices not placed: {sorted(missing)}")
     return found
+
+
+def dummies(kit_name):
+    """The devices that the layout draws and the schematic doesn't: the input pair's end dummies."""
+    cards = {card["name"]: card for card in netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)}
+    return [device for _, device in expand(cards) if device.name not in cards]
 
 
 def build(kit_name, folder, guards=HERE / "guards.toml"):
@@ -94,10 +102,13 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         ties += found
     outer = outers[around_rings[-1].name] if around_rings else outers[before.name]
 
-    # mirror the devices right of the middle, so that drain and source swap sides
+    # mirror the devices right of the middle, so that drain and source swap sides, and turn the pair's
+    # second side, so that each of its drains faces a drain of the first side and both sides' drains
+    # have the same neighbour
     axis = outer.cx
+    turned = {device.name for owner, device in ordered if owner == PAIR[1]}
     placed = [row.Placed(replace(one.device, drain=one.device.source, source=one.device.drain), one.shape, one.x, one.y)
-              if one.box.cx > axis + 1e-6 else one for one in placed]
+              if (one.box.cx > axis + 1e-6) != (one.device.name in turned) else one for one in placed]
 
     # route every terminal and ring tie through the channels above and below
     pins = [route.Pin(net, x, y, "up") for net, x, y in ties]
@@ -105,7 +116,8 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         pins += one.pins(kit)
     pins = [route.Pin(pin.net, snap(pin.x), snap(pin.y), pin.side) for pin in pins]
     channel = kit["route"]["channel_gap"]
-    mirror = route.Mirror(axis, MIRRORED | {value: key for key, value in MIRRORED.items()}, LOOSE)
+    partners = MIRRORED | LOOSE_PARTNERS
+    mirror = route.Mirror(axis, partners | {value: key for key, value in partners.items()}, LOOSE)
     tracks = route.route(script, kit, pins, snap(outer.y1 + channel), snap(outer.y0 - channel), snap(outer.x1), mirror)
 
     # label the ports on their tracks

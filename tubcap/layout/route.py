@@ -76,7 +76,8 @@ def pack(spans, clearance):
 class Mirror:
     """Mirror symmetry about x = axis, with each net of pairs drawn as the mirror image of its partner.
 
-    Nets in loose are left out of the symmetry, such as those of a common-centroid pair, which is its own image.
+    Nets in loose are left out of the symmetry, such as those of a common-centroid pair, which is its own
+    image. A loose net may still have a partner in pairs, and its tracks are then paired with the partner's.
     """
 
     axis: float
@@ -102,25 +103,33 @@ def _rows(spans, clearance, mirror):
 
     With a mirror, the nets that are their own image (and partners whose spans lie apart, which share a
     row) come first, nearest the devices, so that both columns of every pair cross them. Each pair then
-    takes two adjacent rows with a free row beyond, so that each partner has the other and one free row
-    for neighbours.
+    takes two adjacent rows with a free row on each side, so that each partner has the other and one
+    free row for neighbours. Loose nets with a partner are paired in the same way, the one whose pins
+    lie further left (or, level, the first by name) nearer the devices.
     """
     if mirror is None:
         return pack(spans, clearance)
-    singles, pairs = [], []
+    singles, pairs, seen = [], [], set()
     for net in sorted(spans):
+        if net in seen:
+            continue
         partner = mirror.of(net)
-        if partner == net or net in mirror.loose:
+        if partner == net:
             singles.append([net])
-        elif partner in spans and sum(spans[net]) / len(spans[net]) < mirror.axis:
-            apart = max(spans[net]) + clearance <= min(spans[partner])
-            (singles if apart else pairs).append([net, partner] if apart else (net, partner))
-        elif partner not in spans:
+            continue
+        if partner not in spans:
             raise ValueError(f"{net} has a track in this channel and its partner {partner} has none")
+        seen |= {net, partner}
+        left, right = sorted((net, partner), key=lambda one: (sum(spans[one]) / len(spans[one]), one))
+        if max(spans[left]) + clearance <= min(spans[right]):
+            singles.append([left, right])
+        else:
+            pairs.append((left, right))
     found = {net: index for index, nets in enumerate(singles) for net in nets}
+    start = len(singles) + 1 if singles else 0
     for number, (left, right) in enumerate(pairs):
-        found[left] = len(singles) + 3 * number
-        found[right] = len(singles) + 3 * number + 1
+        found[left] = start + 3 * number
+        found[right] = start + 3 * number + 1
     return found
 
 

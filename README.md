@@ -18,7 +18,7 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
-| `make test` | Runs pytest, the ring and shield check (`make guards`), the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml` |
+| `make test` | Runs pytest, the ring and shield check (`make guards`), KLayout LVS with the SG13G2 kit's deck (`make klayout-lvs`), the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml` |
 
 `make test` fails on any failure, and a pytest run that collects no test counts as one. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
 
@@ -31,7 +31,7 @@ Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is s
 | SIGNOFF FAIL | A check failed that is not on the open-items list |
 | SIGNOFF ERROR | The configuration could not be read |
 
-A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints.
+A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints. `make crossings` runs the comparator at the crossings of the specification's ranges (see below) and is not part of `make test`.
 
 ## Hand sizing
 
@@ -99,13 +99,30 @@ On SG13G2 the isolated ring is the kit's isolated NMOS form. An nBuLay rectangle
 
 ### Ring and shield check
 
-Extraction cannot see a missing ring or an open shield, so `python3 -m tubcap.checks --kit KIT [--cell CELL]` reads each cell's GDS and its `guards.toml` with KLayout's Python module and holds the one to the other. `make guards` runs it on every cell that declares rings or shields, except the comparator on SG13G2, which is not drawn there yet.
+Extraction cannot see a missing ring or an open shield, so `python3 -m tubcap.checks --kit KIT [--cell CELL]` reads each cell's GDS and its `guards.toml` with KLayout's Python module and holds the one to the other. `make guards` runs it on both kits, on every cell that declares rings or shields.
 
 For each ring it finds a closed loop of tap and a closed loop of metal 1 over it, follows the loop through contacts, vias and metals to a port label to read its net, and compares the transistors inside the loop with the declared ones by kind, W and L. An isolated ring also needs the isolation layer under its whole hole and the n-well ring with its own n-tap loop on `well_net`. A ring around rings must hold the rings that it declares. For each shield it checks that the wire covers its declared path, that shield-net metal covers the bands beside it on the same metal and the whole swath on the metals below and above, and that every piece is tied to the shield net.
 
 The check fails on a gap of one grid step (5 nm) in any loop or shield, on a missing ring, on a ring on the wrong net, on a device too many or too few, on a shield cut short, and on a missing or garbled GDS, schematic or declaration, or a missing `klayout` module. Because it matches devices by kind and size, it cannot tell a device from another of the same size in another ring, which is left to LVS and listed in `signoff/pending`.
 
-The planted fault `guard_ring_deleted` in `signoff/cap_afe_sky130.toml` stops the comparator's recipe from drawing its isolated ring while the declaration stays. The check then reports `ring nmos_isolation: FAIL, missing from the GDS` and the substrate ring's failure to find it.
+The planted fault `guard_ring_deleted` in `signoff/cap_afe_sky130.toml` and `signoff/cap_afe_sg13g2.toml` stops the comparator's recipe from drawing its isolated ring while the declaration stays. The check then reports `ring nmos_isolation: FAIL, missing from the GDS` and the substrate ring's failure to find it.
+
+### KLayout LVS on SG13G2
+
+`signoff` matches every layout with Netgen. The SG13G2 layouts are also matched with the kit's own KLayout LVS deck by `python3 -m tubcap.lvs --kit sg13g2 [--cell CELL]`, which `make klayout-lvs` runs inside `make test`. It runs the kit's `run_lvs.py` in deep mode on each cell that a recipe draws for the kit, and the second opinion is the Netgen LVS inside `signoff`.
+
+The deck's reader takes a transistor only as an `M` card, a MIM as a `C` card and a diode as a `D` card with its area and perimeter, and it reads the project's `X` cards as calls to subcircuits that it doesn't have. The command therefore writes the schematic again in those cards (`build/sg13g2/CELL/klayout_lvs/CELL.cdl`), with the letters from the kit file's `[lvs]` table. The deck does not drop shorted dummies, so the command also adds the devices that the recipe draws and the schematic lacks, which the recipe's `dummies()` returns: the comparator's two pair dummies and the mirror's eight end dummies. A card of any other kind, or a schematic with other than one subcircuit, stops the command.
+
+A cell passes only when the runner exits with 0, its summary prints one `Status` of PASS, and its `.lvsdb` report reads back with the top cell matched, every device and net matched and equal device counts. The runner exits with 0 on a mismatch too, so the report decides. A missing GDS, schematic, runner or report, a report that can't be read, and a summary that disagrees with the report all fail. The tests change one pair device of the comparator's schematic by 10 % in width, by one grid step (5 nm) in width, and by its drain net, and each must fail. `make klayout-lvs` on 2026-12-21 printed for the four SG13G2 cells:
+
+```
+cascoded_mirror_1to4: pass, 8 drawn dummies added; 12 layout and 12 schematic devices, top cell Match
+mim_array_4x4: pass, 0 drawn dummies added; 3 layout and 3 schematic devices, top cell Match
+shielded_route_100um: pass, 0 drawn dummies added; 1 layout and 1 schematic devices, top cell Match
+strongarm_comparator: pass, 2 drawn dummies added; 24 layout and 24 schematic devices, top cell Match
+```
+
+The device counts are after the deck joins parallel devices: the 36 units of the MIM array are three devices (the dummy ring, group A and group B), and the comparator's 26 transistors and 2 dummies are 24.
 
 ### Primitive cells
 
@@ -160,9 +177,11 @@ A StrongARM latch decides the sign of `V(INP) - V(INN)` while `CLK` is high, and
 | `CMP` | output | High when `V(INP) > V(INN)`, held until the next decision |
 | `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 
-The layout on SKY130 is mirrored about the middle of the cell. The set side (`latp`, `set`, `cmpb`) lies left of the axis and the reset side (`latn`, `rst`, `CMP`) right of it, each with its PMOS in an n-well ring of its own. The NMOS sit in isolated p-well over deep n-well in the middle ring, whose n-well ring is tied to `VDD`, and a substrate ring tied to `VSS` encloses the whole cell. The input pair is drawn as four units in the order A B B A with a dummy at each end, and the two tail units lie between the middle units. Each unit is a card of its own in the schematic, so every unit draws its own mismatch in simulation as it does after extraction. The rings are declared in `cells/strongarm_comparator/guards.toml`, which the layout recipe reads.
+The layout is drawn by one recipe on both kits and is mirrored about the middle of the cell. The set side (`latp`, `set`, `cmpb`) lies left of the axis and the reset side (`latn`, `rst`, `CMP`) right of it, each with its PMOS in an n-well ring of its own. The NMOS sit in the middle ring, an isolated p-well whose n-well ring is tied to `VDD`: over deep n-well on SKY130, and on SG13G2 over nBuLay in the kit's isolated-NMOS form described under Guard rings. A substrate ring tied to `VSS` encloses the whole cell. The input pair is drawn as four units in the order A B B A with a dummy at each end, and the two tail units lie between the middle units. Each unit is a card of its own in the schematic, so every unit draws its own mismatch in simulation as it does after extraction. The rings are declared in `cells/strongarm_comparator/guards.toml`, which the layout recipe reads for both kits.
 
-The latch nodes are very sensitive to unequal coupling, because `CLK`, `set` and `rst` swing the full supply while the latch decides. An earlier floorplan with every NMOS in one ring left of every PMOS had -6.5 mV of offset without mismatch at the typical corner, in the typical run of the comparator bench in `signoff run signoff/cap_afe_sky130.toml`. The router therefore gives partner nets adjacent tracks beyond every net that is its own mirror image, with a free track beyond each pair, so that both partners cross and neighbour the same nets. The project's row `comparator_offset_systematic` keeps this offset within 1 mV at every corner, and its row `comparator_hold` keeps `hold_errors` at zero.
+The latch nodes are very sensitive to unequal coupling, because `CLK`, `set` and `rst` swing the full supply while the latch decides. An earlier floorplan with every NMOS in one ring left of every PMOS had -6.5 mV of offset without mismatch at the typical corner, in the typical run of the comparator bench in `signoff run signoff/cap_afe_sky130.toml`. The router therefore gives partner nets adjacent tracks beyond every net that is its own mirror image, with a free track on each side of each pair, so that both partners cross and neighbour the same nets.
+
+The first SG13G2 drawing still had -3.0 mV to -4.3 mV of offset without mismatch (`signoff run signoff/cap_afe_sg13g2.toml` of 2026-12-21, before the two changes below). A study on that run's extracted netlist at fast_cold, with ngspice and the capacitors of chosen nets removed, gave -0.04 mV with no wiring capacitance at all and -4.8 mV with only the capacitors of `xp` and `xn`. In that drawing each unit of the pair had its drain on the same side, so the drain of A faced the tail source of B, and the drain of B faced a tail unit's `VSS` source: `xp` had 1.1 fF more to `tail` and `xn` 1.1 fF more to `VSS`. The pair's own nets, which are not mirror images of each other, also took single tracks, so `xn` ran beside `tail` and `INN` beside `CLK` (1.33 fF from `CLK` to `INN` against 0.29 fF to `INP`). The recipe now turns the B units, so that each drain of A faces a drain of B, and the router pairs `xp` with `xn` and `INP` with `INN` on adjacent tracks with a free track on each side, as it does mirrored partners. The offset without mismatch then fell to -0.45 mV to -0.81 mV on SG13G2, and moved from between -0.22 mV and 0.10 mV to between -0.34 mV and -0.69 mV on SKY130, within the row on both kits at every corner of the configurations and of the crossings below. The project's row `comparator_offset_systematic` keeps this offset within 1 mV at every corner, and its row `comparator_hold` keeps `hold_errors` at zero.
 
 The `comparator` bench finds the offset by bisection over 14 strobes in one run, which is one mismatch sample. It drives each input through 10 kΩ with 1 pF at the pin, as the sample-and-hold does, and reports the largest input disturbance as the kickback. It also counts the strobes after which `CMP` did not hold through reset.
 
@@ -174,19 +193,42 @@ The `comparator` bench finds the offset by bisection over 14 strobes in one run,
 
 The bisection strobes are not judged for the hold, because a strobe within microvolts of the flip can leave the latch undecided when `CLK` falls.
 
-The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` on the extracted layout, run on 2026-12-20. The mean is taken from the 40 sample logs of that run.
+The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` on the extracted layout, run on 2026-12-21. The mean is taken from the 40 sample logs of each run. Besides the three locked corners, both configurations hold the project's corner `fast_hot_resistors_low` (fast devices, 85 °C, the low supply, passives low).
 
-| Figure | Typical | slow_hot | fast_cold |
-|---|---|---|---|
-| Offset sigma, 40 samples (limit 5 mV) | 2.40 mV | | |
-| Offset mean, same samples | 0.67 mV | | |
-| Offset without mismatch | -0.22 mV | -0.19 mV | 0.10 mV |
-| Kickback | 19.1 mV | 15.2 mV | 23.1 mV |
-| `hold_errors` | 0 | 0 | 0 |
-| Area of the cell | 1341.9 µm² | | |
-| Wiring capacitance | 242.5 fF | | |
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| Offset sigma, 40 samples at typical (limit 5 mV) | 1.90 mV | 2.35 mV |
+| Offset mean, same samples | -0.21 mV | -0.86 mV |
+| Offset without mismatch: typical, slow_hot, fast_cold, fast_hot_resistors_low | -0.45, -0.34, -0.42, -0.69 mV | -0.48, -0.45, -0.45, -0.81 mV |
+| Kickback: typical, slow_hot, fast_cold, fast_hot_resistors_low | 19.8, 15.2, 24.4, 17.2 mV | 27.1, 20.6, 34.7, 28.1 mV |
+| `hold_errors`, every corner | 0 | 0 |
+| Area of the cell | 1450.7 µm² | 1396.7 µm² |
+| Wiring capacitance | 244.2 fF | 193.1 fF |
 
-One sample of the bench took 18.5 s on one core, of which 9.0 s is the loading of the SKY130 models (`tubcap.bench.standalone` on the extracted netlist, one ngspice thread, on the same day).
+The SKY130 sigma was 2.40 mV in the run of 2026-12-20, before the pair was turned. Mismatch itself does not depend on the drawing, and 40 samples give the sigma to about 11 %. Whether the new extraction lists the devices in another order, so that each fixed seed draws other values, was not checked. The tracks that the pairing adds made the SKY130 cell 108.8 µm² larger.
+
+One sample of the bench took 18.5 s on one core on SKY130, of which 9.0 s is the loading of the SKY130 models (`tubcap.bench.standalone` on the extracted netlist, one ngspice thread, 2026-12-20).
+
+### Crossings
+
+The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below.
+
+<!-- crossings table: written by python3 -m tubcap.crossings in make crossings; edit the generator, not the table -->
+From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on the extracted comparator, one run a corner without mismatch.
+
+| Kit | Corner | Devices, supply, temperature, passives | Offset without mismatch | Kickback | `hold_errors` | Rows missed |
+|---|---|---|---|---|---|---|
+| SKY130 | `typical` | tt, 1.8 V, 27 °C, typical | -0.45 mV | 19.8 mV | 0 | none |
+| SKY130 | `slow_cold_low_supply` | ss, 1.62 V, -40 °C, res high, cap high | 0.25 mV | 12.6 mV | 0 | none |
+| SKY130 | `fast_hot_low_supply` | ff, 1.62 V, 85 °C, res low, cap low | -0.69 mV | 17.2 mV | 0 | none |
+| SKY130 | `slow_hot_passives_fast` | ss, 1.62 V, 85 °C, res low, cap low | -0.34 mV | 15.2 mV | 0 | none |
+| SKY130 | `fast_cold_passives_slow` | ff, 1.98 V, -40 °C, res high, cap high | -0.42 mV | 24.4 mV | 0 | none |
+| SG13G2 | `typical` | tt, 1.2 V, 27 °C, typical | -0.48 mV | 27.1 mV | 0 | none |
+| SG13G2 | `slow_cold_low_supply` | ss, 1.08 V, -40 °C, res wcs, cap wcs, hbt wcs | -0.13 mV | 17.1 mV | 0 | none |
+| SG13G2 | `fast_hot_low_supply` | ff, 1.08 V, 85 °C, res bcs, cap bcs, hbt bcs | -0.81 mV | 28.1 mV | 0 | none |
+| SG13G2 | `slow_hot_passives_fast` | ss, 1.08 V, 85 °C, res bcs, cap bcs, hbt bcs | -0.45 mV | 20.6 mV | 0 | none |
+| SG13G2 | `fast_cold_passives_slow` | ff, 1.32 V, -40 °C, res wcs, cap wcs, hbt wcs | -0.45 mV | 34.7 mV | 0 | none |
+<!-- end of crossings table -->
 
 ## Outputs
 
@@ -194,7 +236,9 @@ Everything that the build and the sign-off write goes under `build/`, and none o
 
 | Path | Contents |
 |---|---|
-| `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch (the comparator on SKY130 only so far) |
+| `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch |
+| `build/sg13g2/CELL/klayout_lvs/` | The netlist in the SG13G2 deck's cards, and the kit's LVS run and report |
+| `build/crossings/KIT.txt` | What `signoff sim` printed in the last `make crossings` |
 | `build/KIT/` | Rendered cell netlists and benches |
 | `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
 | `build/sizing/tables/KIT/` | The gm/ID tables, one CSV a device, process corner and temperature |
@@ -206,10 +250,10 @@ Each sign-off run also leaves its table of rows and values in `build/signoff/NAM
 
 | Path | Contents |
 |---|---|
-| `tubcap/` | The library: kit descriptions, hand sizing, the independent model, netlist rendering, layout primitives, the ring and shield check, bench runs and the build |
+| `tubcap/` | The library: kit descriptions, hand sizing, the independent model, netlist rendering, layout primitives, the ring and shield check, KLayout LVS with the kit's deck, the crossings table, bench runs and the build |
 | `cells/` | One folder per cell with its template, layout recipe, guard declaration and per-kit sizes |
 | `benches/` | Bench templates and their measurement scripts, with the sizing's sweeps in `benches/sizing/`, the model's comparisons in `benches/model/` and the MIM array's group measurement in `benches/array/` |
-| `signoff/` | Sign-off configurations of the front end (`cap_afe_KIT.toml`) and of the primitive cells (`primitives_KIT.toml`), the locked limits and `pending` |
+| `signoff/` | Sign-off configurations of the front end (`cap_afe_KIT.toml`) and of the primitive cells (`primitives_KIT.toml`), the comparator's crossings (`crossings_KIT.toml`, for `make crossings`), the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
 | `doc/` | The design review table (`design_review.rst`) and the hand-sizing page (`sizing.rst`, generated) |
 | `Makefile` | `make`, `make test` and the developers' targets |
