@@ -1,13 +1,34 @@
 # Tubcap build, tests and sign-off
 
-PYTHON ?= python3
 KITS := sky130 sg13g2
 CONFIGS := $(foreach kit,$(KITS),signoff/cap_afe_$(kit).toml signoff/primitives_$(kit).toml)
 
-.PHONY: all test guards klayout-lvs crossings tables sizing doc lock clean
+# Python environment of the project, filled from pyproject.toml on first use and when it changes.
+# Its bin folder leads PATH, so every recipe and every command of the sign-off configurations runs
+# its python3. It is made from the python3 that PATH gives before that.
+ifeq ($(origin BASE_PYTHON),undefined)
+BASE_PYTHON := $(shell command -v python3)
+endif
+export BASE_PYTHON
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+ENVIRONMENT := $(VENV)/installed
+export PATH := $(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(VENV)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-all:
+.PHONY: all venv test guards klayout-lvs crossings tables sizing doc lock clean
+
+all: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.build $(addprefix --kit ,$(KITS))
+
+$(ENVIRONMENT): pyproject.toml
+	@test -n "$(BASE_PYTHON)" || { echo "error: no python3 on PATH to make $(VENV) from" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --editable '.[test,doc]'
+	touch $@
+
+venv: $(ENVIRONMENT)
 
 test: all
 	$(PYTHON) -m pytest
@@ -22,13 +43,13 @@ test: all
 	done; exit $$status
 
 # Guard rings and shields in the GDS against each cell's declaration
-guards:
+guards: $(ENVIRONMENT)
 	@status=0; \
 	for kit in $(KITS); do $(PYTHON) -m tubcap.checks --kit $$kit || status=1; done; \
 	exit $$status
 
 # KLayout LVS with the kit's own deck, on every layout of the kits that describe one
-klayout-lvs:
+klayout-lvs: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.lvs --kit sg13g2
 
 # The comparator bench at the crossings of the specification's ranges, on the extracted netlists,
@@ -43,15 +64,15 @@ crossings: all
 	exit $$status
 
 # Full gm/ID tables under build/sizing/tables
-tables:
+tables: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.sizing.tables $(addprefix --kit ,$(KITS))
 
 # Budgets from freshly swept tables and measured passives
-sizing:
+sizing: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.sizing --sweep $(addprefix --kit ,$(KITS))
 
 # The hand-sizing page of the user guide and its plots
-doc:
+doc: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.sizing --sweep --doc $(addprefix --kit ,$(KITS))
 
 # Copy the locked limits; for developers, CI uses the committed copies

@@ -1,7 +1,6 @@
 """Layout primitives"""
 
 import copy
-import shutil
 
 import pytest
 
@@ -133,10 +132,9 @@ def test_layout_refuses_kit_without_recipe(monkeypatch):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_comparator_layout(tmp_path, kit_name):
-    klayout = pytest.importorskip("klayout.db")
+    import klayout.db as klayout
     from tubcap import build
 
     print(f"drawing the comparator for {kit_name}")
@@ -538,9 +536,8 @@ def draw_probe(kit_name, folder):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_probe_isolated_ring_on_sg13g2(tmp_path):
-    klayout = pytest.importorskip("klayout.db")
+    import klayout.db as klayout
     kit = kits.load("sg13g2")
     print("drawing the probe for sg13g2")
     path = draw_probe("sg13g2", tmp_path)

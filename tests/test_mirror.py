@@ -1,7 +1,6 @@
 """Cascoded mirror"""
 
 import itertools
-import shutil
 from collections import Counter
 from dataclasses import replace
 
@@ -206,7 +205,7 @@ def test_recipe_refuses_unknown_kit(tmp_path):
 
 def channels(layout, top, kit):
     """{(kind, w, l): count} of the transistor channels in the GDS, PMOS being those in n-well."""
-    klayout = pytest.importorskip("klayout.db")
+    import klayout.db as klayout
     table = kit["gds"]
 
     def region(name):
@@ -223,10 +222,9 @@ def channels(layout, top, kit):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 @pytest.mark.parametrize("kit_name", build.recipe(CELL).KITS)
 def test_cell_draws_every_unit_and_dummy(tmp_path, kit_name):
-    klayout = pytest.importorskip("klayout.db")
+    import klayout.db as klayout
     kit = kits.load(kit_name)
     print(f"drawing {CELL} for {kit_name}")
     path = build.recipe(CELL).build(kit_name, tmp_path)

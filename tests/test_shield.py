@@ -1,6 +1,5 @@
 """Shielded route"""
 
-import shutil
 from dataclasses import replace
 
 import pytest
@@ -242,10 +241,9 @@ def expected(db, one, dbu):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_cell_drawn(tmp_path, kit_name):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     from tubcap import build
 
     kit = kits.load(kit_name)

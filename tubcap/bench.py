@@ -97,6 +97,8 @@ def run_deck(deck, kit, minutes=10, what=None):
     deck = Path(deck)
     folder = deck.parent
     (folder / ".spiceinit").write_text(startup(kit))
+    if shutil.which("ngspice") is None:
+        raise SimulationFailed(f"ngspice is not on PATH, so {what or deck.name} can't run")
     command = ["ngspice", "-b", deck.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", *command]

@@ -4,12 +4,18 @@ Tubcap is a Python library of analog layout primitives and the capacitive sensor
 
 ## What you need
 
-- Python 3.11 or later
+- Python 3.11 or later, with its `venv` module (Debian's `python3-venv`)
 - Magic, Netgen, KLayout and ngspice on your `PATH`
 - The SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
 - The `signoff` command, a tool that the project needs and does not install
 
-The Python packages (Jinja2, NumPy, KLayout's `klayout` module for the ring and shield check, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`.
+The Python packages (Jinja2, NumPy, KLayout's `klayout` module for the ring and shield check, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`. You don't install them yourself. Every target that runs Python first makes a virtual environment in `.venv/` from the `python3` on your `PATH` and installs the project into it with its test and plot extras (`pip install --editable '.[test,doc]'`), and does so again whenever `pyproject.toml` changes. It needs PyPI the first time. A distribution's Python that refuses system-wide installs works, because nothing is installed outside `.venv/`. Set `BASE_PYTHON` to make the environment from another interpreter.
+
+The targets put `.venv/bin` first on `PATH`, so the `python3` commands in the sign-off configurations run in the environment too. To run a `python3 -m tubcap...` or `python3 -m pytest` command of this guide yourself, activate the environment first (or call `.venv/bin/python3` instead of `python3`):
+
+    make venv
+    . .venv/bin/activate
+    python3 -m tubcap.sizing --kit sky130
 
 ## Building and testing
 
@@ -17,10 +23,10 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
+| `make` | Makes the Python environment where needed, then builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
 | `make test` | Runs pytest, the ring and shield check (`make guards`), KLayout LVS with the SG13G2 kit's deck (`make klayout-lvs`), the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml` |
 
-`make test` fails on any failure, and a pytest run that collects no test counts as one. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
+`make test` fails on any failure, and a pytest run that collects no test counts as one. No test skips. A test whose tool (Magic, ngspice) or module (`klayout`) is missing fails with the tool's name, and a hook in `tests/conftest.py` turns any skip into a failure. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
 
 Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is signed off.
 
@@ -257,7 +263,7 @@ Each sign-off run also leaves its table of rows and values in `build/signoff/NAM
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted-fault patches |
 | `doc/` | The design review table (`design_review.rst`) and the hand-sizing page (`sizing.rst`, generated) |
 | `Makefile` | `make`, `make test` and the developers' targets |
-| `.ci/run` | The CI script, which installs what it uses and runs `make` and `make test` |
+| `.ci/run` | The CI script, which installs the system packages that it uses and runs `make test` |
 
 ## Open items
 
