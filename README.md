@@ -211,7 +211,24 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Area of the cell | 1450.7 µm² | 1396.7 µm² |
 | Wiring capacitance | 244.2 fF | 193.1 fF |
 
-The SKY130 sigma was 2.40 mV in the run of 2026-12-20, before the pair was turned. Mismatch itself does not depend on the drawing, and 40 samples give the sigma to about 11 %. Whether the new extraction lists the devices in another order, so that each fixed seed draws other values, was not checked. The tracks that the pairing adds made the SKY130 cell 108.8 µm² larger.
+The tracks that the pairing adds made the SKY130 cell 108.8 µm² larger.
+
+#### Why the SKY130 sigma fell
+
+The SKY130 sigma was 2.40 mV in the run of 2026-12-20, before the pair was turned and its nets paired, and 1.90 mV after (2.56 mV and 2.04 mV over seeds 1 to 300). The pair and its mismatch are not the reason. A study of 2026-12-21 ran the bench's bisection in ngspice, at typical, on the extracted netlists that `signoff sim signoff/cap_afe_sky130.toml comparator` wrote at commits fab0e2f and 4534635, and its first 40 samples gave exactly the sign-off's offsets. Both netlists list the same devices in the same order, so each seed draws the same thresholds, and the offset's sensitivities to the thresholds give 1.95 mV and 1.98 mV of sigma from the kit's mismatch.
+
+What changed is how much the state held in `CMP` moves the trip point. Every strobe of the bench starts from an operating point, and there the NOR latch takes the state that the mismatch of its own devices favours. Of seeds 1 to 300, 195 start with `CMP` low, 77 with `CMP` high and 28 with both latch outputs near 0.85 V. While the latch decides, `set` and `rst` both rise and the NOR output that was high falls, which kicks `latp` or `latn` through the wiring between them. In the earlier routing `CMP` and `cmpb` ran on the track next to `latn` and `latp`, and the new track order puts the supplies or the `INP` and `INN` pair between them.
+
+| Extracted netlist at typical | `latp` to `cmpb`, `latn` to `CMP` | Trip point with `CMP` high minus with `CMP` low, without mismatch | Sigma, seeds 1 to 300 | Sigma of the 195 samples that start with `CMP` low |
+|---|---|---|---|---|
+| fab0e2f | 4.49 fF, 2.23 fF | 2.09 mV | 2.56 mV | 1.95 mV |
+| 4534635 | 1.30 fF, 0.54 fF | 0.48 mV | 2.04 mV | 1.98 mV |
+| fab0e2f with the four capacitors between `latp`, `latn` and `CMP`, `cmpb` from 4534635 | | 0.46 mV | 2.03 mV | |
+| 4534635 with those four from fab0e2f | | 2.21 mV | 2.48 mV | |
+
+Within one starting state the sigma did not change. The spread between the states' mean offsets was 1.52 mV in the earlier netlist and is 0.30 mV now, and the 28 samples that start between the states carried most of it (5.05 mV mean offset before, 0.90 mV now). The starting state was forced with `.nodeset` for the step, and the study's scripts are not part of the project. Only SKY130 at typical was run, and consecutive strobes were not simulated.
+
+Two open items follow from this. The bench measures the offset from a starting state that the mismatch picks, including a state between the two that can't persist in operation. In operation the NOR latch starts each strobe from the previous decision, so the step would move the trip point by 0.48 mV towards a change of the decision, against the sample-and-hold's hysteresis.
 
 One sample of the bench took 18.5 s on one core on SKY130, of which 9.0 s is the loading of the SKY130 models (`tubcap.bench.standalone` on the extracted netlist, one ngspice thread, 2026-12-20).
 
@@ -238,7 +255,7 @@ From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on 
 
 ## Outputs
 
-Everything that the build and the sign-off write goes under `build/`, and none of it is committed.
+Everything that the build and the sign-off write goes under `build/`, and the Python environment that `make` fills goes in `.venv/`. None of it is committed.
 
 | Path | Contents |
 |---|---|
