@@ -96,9 +96,9 @@ def run_deck(deck, kit, minutes=10, what=None):
     The output is kept beside the deck as a .log; a run with errors raises SimulationFailed."""
     deck = Path(deck)
     folder = deck.parent
-    (folder / ".spiceinit").write_text(startup(kit))
     if shutil.which("ngspice") is None:
         raise SimulationFailed(f"ngspice is not on PATH, so {what or deck.name} can't run")
+    (folder / ".spiceinit").write_text(startup(kit))
     command = ["ngspice", "-b", deck.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", *command]
