@@ -310,3 +310,126 @@ hand-sizing page.
        hysteresis and three sigma of the comparator's offset limit) stays at
        or under 1.46 units on both kits. The transfer bench must keep the
        rule (pending row ``tubcap:bench:transfer``).
+
+Findings of the review of the OTA, bias and bank plan
+-----------------------------------------------------
+
+The figures of the sizing in this table come from the sizing run of
+2026-12-21 (``python3 -m tubcap.sizing --sweep --doc``). The first pass's
+figures were taken with the same code on the first pass's devices, so that
+each finding's term is counted in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the CMFB on the PMOS top sources, the output common mode
+       follows 0.78 of 20 mV of 1 MHz ripple. The summing nodes are 33.8 pF
+       and 28.8 pF at ``Cx = 12 pF``, so the common mode returns through
+       ``Cf`` as a differential input: 28.4 dB (SKY130) and 27.2 dB (SG13G2)
+       a sample, about 20 dB after CDS, against 40 dB.
+     - Blocker
+     - The CMFB acts on the NMOS sinks. The top sources and the tail are
+       biased from gate lines referred and decoupled to ``VDD``, and the
+       pair's n-well sits on its common source. The sizing computes the
+       OTA's own rejection at ``Cx = 2 pF`` and 12 pF from the gate lines'
+       share of the ripple, the CMFB, the return through
+       ``Cf (1/C+ - 1/C-)`` and three sigma of the top sources' mismatch.
+       With 30 fF of line to ground against 3 pF of decoupling (1 %), the
+       first pass's devices gave 50.2 dB on SKY130 and 52.8 dB on SG13G2,
+       against the OTA's 55 dB. With 6 pF (0.5 %) and the second pass's
+       devices they give 57.6 dB and 59.6 dB, with an output common-mode
+       ripple of at most 0.24 mV and 0.21 mV, where 0.34 mV and 0.33 mV
+       leave 55 dB.
+     - The sizing's row ``ota_psrr`` (55 dB) and its tests: the review's
+       case gives 27.7 dB a sample at tau 0.5 µs, and the common-mode
+       ripple and rejection of a sizing record are worked again by hand.
+       The line's capacitance and the CMFB's share are assumptions until
+       the OTA's bench measures the common-mode ripple (pending row
+       ``tubcap:bench:psrr``, step 4 of the plan's order).
+   * - U2
+     - 1/f noise was left out of the noise budget, and CDS with samples
+       5 µs apart does not remove it above about 30 kHz. From the kits'
+       own ``.noise``, SG13G2 adds 0.72 fF (1.03 fF at typical, 1.11 fF at
+       worst) and SKY130 0.44 fF (0.97 fF at worst), against 1 fF.
+     - Blocker
+     - The gm/ID tables carry each device's 1/f drain noise at 10 kHz and
+       its slope between 1 kHz and 10 kHz. The sizing refers the pair's,
+       the sinks' and the top sources' 1/f noise to the input and
+       integrates it through the loop's pole and ``|2 sin(pi f T)|^2`` with
+       ``T = 5 µs`` at every condition. With the term counted, the first
+       pass's devices reach 1.12 fF (SKY130) and 1.19 fF (SG13G2) at worst.
+       The SG13G2 pair goes from 0.5 µm to 1.5 µm long (135 µm² a side
+       instead of 15 µm²) and its load from 1.5 pF to 2.25 pF; the SKY130
+       pair goes to 0.7 µm at gm/ID 19, its sinks from 4 µm to 8 µm and its
+       top sources from 2 µm to 6 µm. The worst noise is then 0.899 fF and
+       0.852 fF, of which 0.32 fF is 1/f.
+     - The independent model carries the same term, and a slow test holds
+       it against one ``.noise`` run of a sized device on each kit within
+       20 % (ratios 1.001 on SG13G2 and 0.994 on SKY130). The sizing's
+       integral agrees with the model's within 0.1 %, and the tables' 1/f
+       columns are worked by hand in their tests. The noise bench must
+       filter the spectrum the same way (pending row
+       ``tubcap:bench:noise``).
+   * - U3
+     - The timing and supply sections contradicted the sizing's levers.
+       SKY130 at ff, 85 °C, 1.98 V, resistors low, with the old phases,
+       gives 6.75 µA with the resistor's card coefficient against 6 µA, but
+       reads 6.03 µA or less in ngspice, where ``res_xhigh_po`` is flat.
+     - Blocker
+     - The plan's timing and supply tables were rewritten to quarter bias
+       during reset and 1 % standby. The sizing's supply and settling
+       tables give each condition's figure with the card's coefficient and
+       again with the resistor as ngspice simulates it. At the worst
+       condition SKY130 draws 5.315 µA with the card and 4.77 µA as
+       simulated. Its slowest settling is 4.50 µs with the card (ss,
+       -40 °C, resistors high) and 4.21 µs as simulated (ss, 85 °C).
+     - The sizing's tables, and a test that works the simulated figure
+       by hand on stand-in passives. The supply and settling benches must
+       print the card-scaled figure (step 5 of the plan's order; the
+       resistor's row is ``tubcap:kit:sky130_resistor_tc``).
+   * - U4
+     - The OTA's offset moves each output by ``Vos / (2 beta)``, about
+       10 mV per sigma. A 10 mV operating-point window fails about a third
+       of 40 samples, and on SG13G2 at ss, 85 °C, 1.08 V a three-sigma
+       offset leaves 25 mV of output-low margin against 50 mV.
+     - Costs margin
+     - The sizing takes the offset from the kit's threshold mismatch of the
+       drawn pair, sinks and top sources, referred to the input through
+       their gm, and puts three sigma of it over ``2 beta`` into both output
+       stacks. The first pass's devices give 1.12 mV (SKY130) and 1.08 mV
+       (SG13G2), against the review's 1.16 mV and 1.28 mV. The second pass's
+       larger pair and longer folding devices give 0.51 mV and 0.44 mV,
+       13 mV and 11 mV a side at three sigma, and the smallest headroom is
+       84 mV and 70 mV.
+     - A test works the offset and its swing by hand from the kit's
+       coefficients. The ``ota`` bench must give its DC paths an offset gain
+       near 1 or apply its window to the common mode only (step 4 of the
+       plan's order).
+   * - U5
+     - The SG13G2 pair's table row (26.37 µm by 0.5 µm, 6.94 µA) gave VSG
+       0.380 V at gm/ID 22, where a direct run needs 0.476 V at gm/ID 20.8.
+       The 24.02 µm by 2 µm p cascode disagreed too.
+     - Costs margin
+     - The tables are swept at 5 µm, and the kits' models give a finger of
+       another width a different current per µm. An ``sg13_lv_pmos`` finger
+       of 0.5 µm length at 0.4 V carries 0.40 µA/µm at 5 µm, 0.20 µA/µm at
+       20 µm and 0.040 µA/µm at 26.37 µm, and a SKY130 pfet of 1 µm carries
+       2.9 times more per µm at 1 µm than at 5 µm. Every device is now drawn
+       as units of 5 µm in parallel. The pair takes an even number a side,
+       rounded up, and its current is sized again for the drawn width. A
+       pair drawn so keeps the table's headroom and settling, and the
+       review's 98 mV loss applies only to a single finger, which no cell
+       may draw.
+     - The sizing command runs each chosen device directly in ngspice at its
+       own length, units and current and fails on a miss of more than 20 mV
+       in VGS or 5 % in gm/ID. All twelve devices of the run of 2026-12-21
+       came within 0.5 mV and 0.3 %. A slow test runs the devices of
+       ``doc/sizing.toml`` the same way, and another shows one 25 µm finger
+       84 mV away from five 5 µm units.

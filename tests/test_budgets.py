@@ -168,6 +168,71 @@ def test_sense_ripple_of_the_review():
     assert budgets.loop_fraction(frequency=1e6, tau=0.5e-6) == pytest.approx(1 / math.hypot(1, math.pi))
 
 
+@pytest.mark.parametrize("slope", [1.0, 0.84])
+def test_flicker_through_cds_against_the_model(slope):
+    # the model integrates the same density in its own way, over x = f T with Gauss-Legendre panels
+    from tubcap import model
+    density, pole, spacing = 3e-13, 330e3, 5e-6
+    budget = budgets.cds_flicker_variance(terms=[(density, slope)], reference=1e4, pole=pole, spacing=spacing)
+    modelled = model.cds_variance(white=0.0, flicker=density, slope=slope, reference=1e4, pole=pole, spacing=spacing)
+    print(f"slope {slope}: {math.sqrt(budget) * 1e6:.3f} uV rms in the budget, {math.sqrt(modelled) * 1e6:.3f} uV "
+          f"in the model")
+    assert budget == pytest.approx(modelled, rel=1e-3)
+
+    # two terms add, and doubling one doubles its share
+    both = budgets.cds_flicker_variance(terms=[(density, slope), (density, slope)], reference=1e4, pole=pole,
+                                        spacing=spacing)
+    assert both == pytest.approx(2 * budget, rel=1e-9)
+    assert budgets.cds_flicker_variance(terms=[(0.0, slope)], reference=1e4, pole=pole, spacing=spacing) == 0.0
+
+
+def test_flicker_charge_by_hand():
+    # the output is the input over beta and the charge is Cf times the output
+    variance = budgets.cds_flicker_variance(terms=[(1e-13, 1.0)], reference=1e4, pole=3e5, spacing=5e-6)
+    charge = budgets.ota_flicker_charge(terms=[(1e-13, 1.0)], reference=1e4, cf=2 * PICO, beta=0.0625, pole=3e5,
+                                        spacing=5e-6)
+    assert charge == pytest.approx(variance * (2 * PICO / 0.0625) ** 2)
+
+
+def test_common_mode_route_of_the_review():
+    # Finding U1: the output common mode follows 0.78 of 20 mV, summing nodes of 33.8 pF and 28.8 pF at 12 pF,
+    # the loop at tau 0.5 us: 27.7 dB a sample, against the review's 28.4 dB and 27.2 dB for the two kits
+    beta = 2 / 33.8
+    conversion = budgets.common_mode_conversion(cf=2 * PICO, plus=33.8 * PICO, minus=28.8 * PICO, beta=beta,
+                                                frequency=1e6, tau=0.5e-6)
+    by_hand = 2 * (1 / 28.8 - 1 / 33.8) / beta / math.hypot(1, math.pi)
+    rejection = budgets.rejection_db(ripple=0.02, output=0.78 * 0.02 * conversion)
+    print(f"conversion {conversion:.4f} ({by_hand:.4f} by hand), {rejection:.1f} dB a sample")
+    assert conversion == pytest.approx(by_hand)
+    assert 27.2 - 0.6 <= rejection <= 28.4 + 0.6
+
+    # the two sides in the other order give the same magnitude
+    swapped = budgets.common_mode_conversion(cf=2 * PICO, plus=28.8 * PICO, minus=33.8 * PICO, beta=beta,
+                                             frequency=1e6, tau=0.5e-6)
+    assert swapped == pytest.approx(conversion)
+
+
+def test_output_common_mode_by_hand():
+    # 100 nA a side into 3 pF with a common-mode loop of 2 MHz: 1e-7 / (2 pi 3e-12 |j 1e6 + 2e6|) = 2.373 mV
+    ripple = budgets.output_common_mode(current=100e-9, c_cm=3 * PICO, frequency=1e6, unity=2e6)
+    print(f"output common mode {ripple * 1e3:.3f} mV")
+    assert ripple == pytest.approx(2.373e-3, rel=1e-3)
+    assert budgets.output_common_mode(current=100e-9, c_cm=3 * PICO, frequency=1e6, unity=0.0) == \
+        pytest.approx(100e-9 / (2 * math.pi * 3 * PICO * 1e6))
+
+
+def test_output_current_ripple_by_hand():
+    # 1 nA into the closed loop, gm 100 uS, beta 0.06, CLeff 3.5 pF at 1 MHz: 1e-9 / |6e-6 + j 21.99e-6| = 43.9 uV
+    ripple = budgets.output_current_ripple(current=1e-9, gm=100e-6, beta=0.06, cleff=3.5 * PICO, frequency=1e6)
+    print(f"differential ripple {ripple * 1e6:.2f} uV")
+    assert ripple == pytest.approx(43.87e-6, rel=1e-3)
+
+
+def test_offset_output():
+    # the plan's case: 1.2 mV of offset and beta 0.063 put each output about 10 mV from VCMO
+    assert budgets.offset_output(offset=1.2e-3, beta=0.063) == pytest.approx(9.52e-3, rel=1e-3)
+
+
 def test_saturation_voltage():
     assert budgets.saturation_voltage(gm_id=10, temp_c=27) == pytest.approx(0.2)
     assert budgets.saturation_voltage(gm_id=30, temp_c=27) == pytest.approx(4 * 0.025865, rel=1e-4)
@@ -181,6 +246,14 @@ def test_saturation_voltage():
     lambda: budgets.clamp_charge(temp_c=27, c_node=3e-12, g=1.5, cf=2e-12),
     lambda: budgets.hold_edge_error(tau=0.5e-6, clamp_to_hold=5e-6, excitation_delay=6e-6),
     lambda: budgets.transfer_output(vexc="1.2", cx=1e-12, cref=1e-12, cf=2e-12),
+    lambda: budgets.cds_flicker_variance(terms=[(1e-13, 1.6)], reference=1e4, pole=3e5, spacing=5e-6),
+    lambda: budgets.cds_flicker_variance(terms=[(1e-13, 0.4)], reference=1e4, pole=3e5, spacing=5e-6),
+    lambda: budgets.cds_flicker_variance(terms=[(-1e-13, 1.0)], reference=1e4, pole=3e5, spacing=5e-6),
+    lambda: budgets.cds_flicker_variance(terms=[(1e-13, math.nan)], reference=1e4, pole=3e5, spacing=5e-6),
+    lambda: budgets.cds_flicker_variance(terms=[(1e-13, 1.0)], reference=1e4, pole=0.0, spacing=5e-6),
+    lambda: budgets.output_common_mode(current=-1e-9, c_cm=3e-12, frequency=1e6, unity=1e6),
+    lambda: budgets.common_mode_conversion(cf=2e-12, plus=0.0, minus=28e-12, beta=0.06, frequency=1e6, tau=5e-7),
+    lambda: budgets.offset_output(offset=1e-3, beta=0.0),
 ])
 def test_garbled_inputs(call):
     with pytest.raises(ValueError):

@@ -10,10 +10,11 @@ from tubcap.sizing import budgets, design, report
 from tubcap.sizing.design import FEMTO, NAMED, TYPICAL, Condition, Front, Levers
 
 UT27 = budgets.thermal_voltage(27)
+FLICKER = 2e-25
 
 
 class StandInTable:
-    """An EKV device: ID/W = Is ln^2(1 + exp((VGS - VT) / (2 n UT))), with fixed gamma, Cgg and Early voltage."""
+    """An EKV device: ID/W = Is ln^2(1 + exp((VGS - VT) / (2 n UT))), with fixed gamma, Cgg, Early voltage and 1/f noise."""
 
     def __init__(self, process="tt", temp=27, slope=1.3):
         shift = {"tt": 0.0, "ss": 0.05, "ff": -0.05}[process]
@@ -29,7 +30,8 @@ class StandInTable:
         gm_id = 1 / (1 + numpy.exp(-x)) / (self.slope * self.ut * soft)
         return {"l_um": length + 0 * vgs, "vgs_v": vgs, "id_w_a_um": density, "gm_id_per_v": gm_id,
                 "gm_gds": gm_id * 5.0 * length, "ft_hz": gm_id * density / (2 * math.pi * 5e-15 * length),
-                "cgg_w_f_um": 5e-15 * length + 0 * vgs, "gamma": 0.8 + 0 * vgs}
+                "cgg_w_f_um": 5e-15 * length + 0 * vgs, "gamma": 0.8 + 0 * vgs,
+                "flicker_w_a2_hz_um": FLICKER / length + 0 * vgs, "flicker_slope": 1.0 + 0 * vgs}
 
     def at_vgs(self, length, vgs):
         return {name: float(value) for name, value in self._columns(length, numpy.array(vgs)).items()}
@@ -53,7 +55,8 @@ def stand_in_passives(res_low=0.85, tc=-2.5e-3, mim_high=1.07):
         model="resistor", tc1={"low": tc, "typ": tc, "high": tc}, simulated_tc1=None,
         sheet_ohm={(corner, temp): 2000 * factor * (1 + tc * (temp - 27))
                    for corner, factor in (("low", res_low), ("typ", 1.0), ("high", 2 - res_low)) for temp in (-40, 27, 85)},
-        ratio=lambda corner, temp: {"low": res_low, "typ": 1.0, "high": 2 - res_low}[corner] * (1 + tc * (temp - 27)))
+        ratio=lambda corner, temp: {"low": res_low, "typ": 1.0, "high": 2 - res_low}[corner] * (1 + tc * (temp - 27)),
+        simulated_ratio=lambda corner, temp: {"low": res_low, "typ": 1.0, "high": 2 - res_low}[corner])
     mim = SimpleNamespace(
         model="mim", unit_um=(11.0, 11.0), mismatch_pct=0.1,
         unit_ff={(corner, temp): 250 * factor for corner, factor in
@@ -152,6 +155,7 @@ SETTERS = {
     "kick": lambda record, value: (record.__setitem__("branch", value), record.__setitem__("steered", 1.0)),
     "slew": lambda record, value: (record.__setitem__("branch", value), record.__setitem__("slew_need", 1.0)),
     "loop_gain": lambda record, value: record.__setitem__("loop_gain", 10 ** (value / 20)),
+    "ota_psrr": lambda record, value: record["psrr"].__setitem__("own_db", value),
 }
 
 
@@ -213,7 +217,8 @@ def test_noise_against_the_model():
     # The independent model on the same capacitances and gamma nf must give the same terms
     from tubcap import model
     chip = front("sg13g2")
-    record = chip.evaluate(NAMED["hot_mim_high"], chip.size(Levers(reference_bias=True)))
+    sizing = chip.size(Levers(reference_bias=True))
+    record = chip.evaluate(NAMED["hot_mim_high"], sizing)
     caps = record["caps"]
     terms = model.noise(celsius=85, gamma_nf=record["gamma_nf"], cf=caps["cf"], ctot=caps["ctot"], cleff=caps["cleff"],
                         vexc=chip.vref, cc=caps["cc"], cadc=caps["cadc"], ch=caps["ch"], chys=caps["chys"],
@@ -224,7 +229,15 @@ def test_noise_against_the_model():
     assert record["noise"]["ota"] == pytest.approx(terms.ota, rel=1e-9)
     assert record["noise"]["clamp"] == pytest.approx(terms.clamp, rel=1e-9)
     assert record["noise"]["adc"] == pytest.approx(terms.adc, rel=1e-9)
-    assert record["noise"]["total"] == pytest.approx(terms.front_end, rel=1e-9)
+    assert record["noise"]["thermal"] == pytest.approx(terms.front_end, rel=1e-9)
+
+    # the 1/f term: every stand-in device has a slope of 1, so the input densities add
+    density = sum(term for term, _ in chip.flicker_terms(sizing, record["point"], record["gm"]))
+    flicker = model.ota_flicker_noise(density=density, slope=1.0, reference=1e4, cf=caps["cf"], ctot=caps["ctot"],
+                                      cleff=caps["cleff"], gm=record["gm"]["pair"], vexc=chip.vref, spacing=5e-6)
+    print(f"1/f {record['noise']['flicker'] / FEMTO:.4f} / {flicker / FEMTO:.4f} fF (sizing / model)")
+    assert record["noise"]["flicker"] == pytest.approx(flicker, rel=2e-3)
+    assert record["noise"]["total"] == pytest.approx(math.hypot(terms.front_end, flicker), rel=2e-3)
 
 
 @pytest.mark.parametrize("cx_pf", [2.0, 12.0])
@@ -348,7 +361,7 @@ def test_headroom_and_gain_by_hand():
     point, gm = record["point"], record["gm"]
     vdd = 1.62
     saturation = {role: max(2 / values["gm_id_per_v"], 4 * budgets.thermal_voltage(-40)) for role, values in point.items()}
-    swing = record["swing"]
+    swing = record["swing"] + record["offset_swing"]
     inputs = vdd - chip.vcmi - point["pair"]["vgs_v"] - saturation["tail"]
     output_low = vdd / 2 - swing - saturation["sink"] - saturation["ncascode"]
     print(f"input stack {inputs * 1e3:.1f} mV, output low {output_low * 1e3:.1f} mV by hand")
@@ -372,3 +385,84 @@ def test_mismatch_term_by_hand():
     expected = 3 * 0.001 * math.sqrt(48) * 0.25e-12 / 10e-12 * 100
     print(f"bank mismatch at 12 pF {record['error'][12.0]['mismatch']:.4f} % against {expected:.4f} % by hand")
     assert record["error"][12.0]["mismatch"] == pytest.approx(expected)
+
+
+# Second pass: drawn units, the OTA's offset, the common-mode route of the ripple, the resistor as simulated
+
+@pytest.mark.parametrize("ratio, even, up, units", [
+    (2.4, False, False, 2), (2.6, False, False, 3), (0.3, False, False, 1), (2.4, False, True, 3),
+    (2.4, True, False, 2), (3.1, True, False, 4), (2.1, True, True, 4), (0.3, True, True, 2),
+])
+def test_draw_in_units(ratio, even, up, units):
+    width = ratio * design.table_data.WIDTH_UM
+    device = design.Device("pair", "pmos", 1.0, 18.0, 1e-6 / width, 1e-6)
+    drawn = Front.draw(device, even=even, up=up)
+    print(f"{width:.1f} um drawn as {drawn.units} x {drawn.unit_width:g} um, {drawn.density:.4g} A/um")
+    assert (drawn.units, drawn.unit_width) == (units, design.table_data.WIDTH_UM)
+    assert drawn.width == pytest.approx(units * design.table_data.WIDTH_UM)
+    assert drawn.density == pytest.approx(1e-6 / drawn.width)
+
+
+def test_offset_by_hand():
+    # the pair's, the sinks' and the top sources' threshold mismatch, referred to the input through their gm
+    from tubcap import sizing as mismatch
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    record = chip.evaluate(TYPICAL, sizing)
+    gm = record["gm"]
+    total = 0.0
+    for role in ("pair", "sink", "top"):
+        device = sizing.devices[role]
+        sigma = mismatch.pair_offset_mv("sky130", design.table_data.WIDTH_UM, device.length, device.units, device.kind)
+        total += (gm[role] / gm["pair"] * sigma * 1e-3) ** 2
+    offset = math.sqrt(total)
+    swing = 3 * offset / (2 * record["caps"]["beta"])
+    print(f"offset sigma {offset * 1e3:.3f} mV by hand, {record['offset'] * 1e3:.3f} mV in the record; "
+          f"{swing * 1e3:.1f} mV a side at three sigma")
+    assert record["offset"] == pytest.approx(offset)
+    assert record["offset_swing"] == pytest.approx(swing)
+
+
+def test_common_mode_ripple_by_hand():
+    # the top sources' and tail's ripple currents on their gate lines' share, the CMFB on the sinks, the return
+    # through Cf to unequal summing nodes, and three sigma of the top sources' mismatch, at Cx = 12 pF
+    from tubcap import sizing as mismatch
+    chip = front("sg13g2")
+    sizing = chip.size(Levers(reference_bias=True))
+    record = chip.evaluate(TYPICAL, sizing)
+    gm, point = record["gm"], record["point"]
+    caps = chip.capacitors(TYPICAL, sizing, cx=12.0, c_in=point["pair"]["cgg_w_f_um"] * sizing.devices["pair"].width)
+    share = 30e-15 / (30e-15 + 6e-12)
+    current = share * 0.02 * (gm["top"] + gm["tail"] / 2)
+    unity = 0.5 * gm["sink"] / (2 * math.pi * caps["cleff"])
+    common = current / (2 * math.pi * caps["cleff"] * abs(1j * 1e6 + unity))
+    tau = caps["cleff"] / (caps["beta"] * gm["pair"])
+    conversion = caps["cf"] * abs(1 / caps["plus"] - 1 / caps["minus"]) / caps["beta"] / abs(1 + 2j * math.pi * 1e6 * tau)
+    top = sizing.devices["top"]
+    delta = 3 * mismatch.pair_offset_mv("sg13g2", design.table_data.WIDTH_UM, top.length, top.units, "pmos") * 1e-3 * \
+        point["top"]["gm_id_per_v"]
+    mismatched = delta * gm["top"] * share * 0.02 / abs(caps["beta"] * gm["pair"] + 2j * math.pi * 1e6 * caps["cleff"])
+    own = 20 * math.log10(0.02 / (conversion * common + mismatched))
+    end = record["psrr"]["ends"][12.0]
+    print(f"common mode {common * 1e6:.1f} uV, from it {conversion * common * 1e6:.2f} uV, mismatch "
+          f"{mismatched * 1e6:.2f} uV: {own:.2f} dB by hand, {end['own_db']:.2f} dB in the record")
+    assert end["common"] == pytest.approx(common)
+    assert end["own_db"] == pytest.approx(own)
+    assert end["common_allowed"] == pytest.approx((0.02 / 10 ** (55 / 20) - mismatched) / conversion)
+
+
+def test_simulated_resistor_current_by_hand():
+    # the stand-in's card falls by 2.5e-3/K while ngspice sees it flat, so at 85 C with resistors low the
+    # bias-derived parts read 0.85 (1 - 0.145) / 0.85 of the card's figure
+    chip = front()
+    sizing = chip.size(Levers(reference_bias=True))
+    hot_low = Condition("ff", 85, "high", "low", "low")
+    record = chip.evaluate(hot_low, sizing)
+    card, simulated = record["current"], record["current_simulated"]
+    fixed = card["excitation"] + card["logic"]
+    assert simulated["excitation"] + simulated["logic"] == pytest.approx(fixed)
+    ratio = (simulated["total"] - fixed) / (card["total"] - fixed)
+    print(f"card {card['total'] * 1e6:.3f} uA, as simulated {simulated['total'] * 1e6:.3f} uA, bias parts at "
+          f"{ratio:.4f} of the card's")
+    assert ratio == pytest.approx(1 - 2.5e-3 * 58)
+    assert record["settle_simulated"] > record["settle"]

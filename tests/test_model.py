@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tubcap import bench, kits, model, netlist
-from tubcap.sizing import design
+from tubcap.sizing import design, tables
 
 PICO = 1e-12
 FEMTO = 1e-15
@@ -24,6 +24,19 @@ ENDS = [(2 * PICO, 7), (12 * PICO, 47)]
 # kT/C band, far below and far above the switch's pole
 BAND = (10.0, 10e9)
 
+# clamp to hold
+SPACING = design.load_design("sg13g2")["timing"]["clamp_to_hold_us"] * 1e-6
+EULER = 0.5772156649015329
+
+# drain noise benches: the device, one unit and how many in parallel, the total drain current
+FLICKER_BENCH = {
+    "sg13g2": {"device": "pmos", "size": {"w": 5.0, "l": 0.5, "m": 6}, "current": 6.94e-6},
+    "sky130": {"device": "nmos", "size": {"w": 5.0, "l": 4.0, "m": 4}, "current": 28e-6},
+}
+LOAD_RESISTANCE = 1e6
+BENCH_POLE = 330e3
+NOISE_BAND = (1.0, 1e9)
+
 
 def front_end(cx, selected, vexc=1.2, gain=1e6, **changes):
     """The plan's front end at mid range: dummy of bank, 7 pF and pad, Cf = 2 pF each side, no OTA input."""
@@ -36,6 +49,54 @@ def front_end(cx, selected, vexc=1.2, gain=1e6, **changes):
 def cds_load(g, cc=PICO, chys=0.1 * PICO):
     """CDS capacitances with cc = ch = cadc and the parasitic chosen to give the divider g."""
     return {"cc": cc, "cadc": PICO, "ch": PICO, "chys": chys, "cp_cds": cc / g - cc - 2 * PICO - chys}
+
+
+def exponential_integrals(z):
+    """E1(z) and Ei(z) for z > 0, from their power series."""
+    terms = [z**k / (k * math.factorial(k)) for k in range(1, 100)]
+    alternating = sum(term * (-1) ** k for k, term in enumerate(terms, 1))
+    return -EULER - math.log(z) - alternating, EULER + math.log(z) + sum(terms)
+
+
+def flicker_by_hand(*, flicker, reference, pole, spacing):
+    """The CDS variance of a slope-1 density flicker reference / f through a single pole, in closed form.
+
+    The integral of (1 - cos(2 pi f T)) / f / (1 + (f / fp)^2) is ln z + Euler + (e^z E1(z) - e^-z Ei(z)) / 2
+    with z = 2 pi fp T, from the sine transform of the Lorentzian integrated over T.
+    """
+    z = 2 * math.pi * pole * spacing
+    e1, ei = exponential_integrals(z)
+    return 2 * flicker * reference * (math.log(z) + EULER + (math.exp(z) * e1 - math.exp(-z) * ei) / 2)
+
+
+def flicker_by_sum(*, slope, product, steps_per_period=500, periods=2000):
+    """The model's flicker integral over x = f T as a midpoint sum on a linear grid, with a series for the tail.
+
+    Past the last period sin^2 is taken at its mean, and 1 / (1 + (x / p)^2) is expanded in (p / x)^2.
+    """
+    step = 1 / steps_per_period
+    x = (np.arange(periods * steps_per_period) + 0.5) * step
+    total = float(np.sum(x**-slope * 4 * np.sin(np.pi * x) ** 2 / (1 + (x / product) ** 2))) * step
+    tail = sum((-1) ** k * product ** (2 * k + 2) * periods ** (-slope - 2 * k - 1) / (slope + 2 * k + 1)
+               for k in range(30))
+    return total + 2 * tail
+
+
+def spectrum_through_cds(frequency, density, spacing):
+    """The CDS variance in V^2 of a printed density in V^2/Hz, interpolated in log-log.
+
+    A midpoint sum on a linear grid 1 / (500 spacing) apart runs up to 1000 / spacing, and the rest of the
+    printed band follows by trapezoids with the CDS filter at its mean of 2.
+    """
+    step = 1 / (500 * spacing)
+    split = 1000 / spacing
+    grid = (np.arange(round(split / step)) + 0.5) * step
+    interpolated = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    low = float(np.sum(interpolated * model.cds_filter(frequency=grid, spacing=spacing))) * step
+    above = frequency >= split
+    edges = np.concatenate([[split], frequency[above]])
+    values = np.exp(np.interp(np.log(edges), np.log(frequency), np.log(density)))
+    return low + 2 * float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(edges)))
 
 
 def deck(folder, kit, template, **context):
@@ -126,7 +187,82 @@ def test_ripple_through_cds(spacing, expected):
     assert factor == pytest.approx(expected, abs=1e-9)
 
 
+def test_cds_filter_by_hand():
+    frequencies = np.array([0.0, 1 / (2 * SPACING), 1 / SPACING, 1 / (6 * SPACING)])
+    gains = model.cds_filter(frequency=frequencies, spacing=SPACING)
+    print(f"CDS filter at {SPACING * 1e6:g} us: "
+          + ", ".join(f"{f / 1e3:.1f} kHz {g:.6f}" for f, g in zip(frequencies, gains)))
+    assert gains == pytest.approx([0.0, 4.0, 0.0, 1.0], abs=1e-12)
+    assert model.cds_filter(frequency=137e3, spacing=SPACING) == pytest.approx(
+        model.ripple_factor(frequency=137e3, spacing=SPACING) ** 2, rel=1e-12)
+
+
 # Noise
+
+def test_white_through_cds_by_hand():
+    density, pole = 2e-12, 330e3
+    variance = model.cds_variance(white=density, flicker=0.0, slope=1.0, reference=1e4, pole=pole, spacing=SPACING)
+    hand = density * math.pi * pole * (1 - math.exp(-2 * math.pi * pole * SPACING))
+    print(f"white {density:g} V^2/Hz, pole {pole / 1e3:g} kHz, {SPACING * 1e6:g} us: "
+          f"{math.sqrt(variance) * 1e6:.4f} uV rms, {math.sqrt(hand) * 1e6:.4f} uV rms by hand")
+    assert variance == pytest.approx(hand, rel=1e-12)
+
+    # check two uncorrelated samples once the pole is far above 1 / spacing
+    fast = model.cds_variance(white=density, flicker=0.0, slope=1.0, reference=1e4, pole=100 * pole, spacing=SPACING)
+    assert fast == pytest.approx(2 * model.single_pole_variance(density=density, pole=100 * pole), rel=1e-12)
+
+
+FLICKER_CASE = {"white": 0.0, "flicker": 3e-13, "slope": 1.0, "reference": 1e4, "pole": 330e3, "spacing": SPACING}
+HAND_TOLERANCE = 1e-4
+
+
+def test_flicker_through_cds_by_hand():
+    variance = model.cds_variance(**FLICKER_CASE)
+    hand = flicker_by_hand(flicker=FLICKER_CASE["flicker"], reference=1e4, pole=330e3, spacing=SPACING)
+    print(f"1/f of {FLICKER_CASE['flicker']:g} V^2/Hz at 10 kHz, pole 330 kHz, {SPACING * 1e6:g} us: "
+          f"{math.sqrt(variance) * 1e6:.5f} uV rms, {math.sqrt(hand) * 1e6:.5f} uV rms by hand")
+    assert variance == pytest.approx(hand, rel=HAND_TOLERANCE)
+
+
+@pytest.mark.parametrize("changes", [{"flicker": 6e-13}, {"spacing": 2.5e-6}], ids=["flicker_doubled", "spacing_2.5us"])
+def test_flicker_mistake_shows(changes):
+    hand = flicker_by_hand(flicker=FLICKER_CASE["flicker"], reference=1e4, pole=330e3, spacing=SPACING)
+    wrong = model.cds_variance(**{**FLICKER_CASE, **changes})
+    print(f"{changes}: {wrong / hand - 1:+.2%} against the hand figure")
+    assert abs(wrong / hand - 1) > 100 * HAND_TOLERANCE
+
+
+@pytest.mark.parametrize("slope", [0.5, 0.7, 0.84, 1.0, 1.3, 2.0])
+def test_flicker_integral_against_linear_sum(slope):
+    for product in (0.1, 0.3, 1.0, 1.65, 10.0, 100.0):
+        pole = product / SPACING
+        variance = model.cds_variance(white=0.0, flicker=1.0, slope=slope, reference=1e4, pole=pole, spacing=SPACING)
+        summed = 1e4**slope * SPACING ** (slope - 1) * flicker_by_sum(slope=slope, product=product)
+        print(f"slope {slope}, pole T {product:g}: model {variance:.6e}, linear sum {summed:.6e} "
+              f"({variance / summed - 1:+.2e})")
+        assert variance == pytest.approx(summed, rel=0.01)
+
+
+def test_slope_limits():
+    for slope in model.SLOPES:
+        assert model.cds_variance(**{**FLICKER_CASE, "slope": slope}) > 0
+    for slope in (model.SLOPES[0] - 0.01, model.SLOPES[1] + 0.01):
+        with pytest.raises(ValueError):
+            model.cds_variance(**{**FLICKER_CASE, "slope": slope})
+
+
+def test_ota_flicker_by_hand():
+    loop = {"cf": 2.14 * PICO, "ctot": 33 * PICO, "cleff": 3.6 * PICO, "gm": 108e-6}
+    density = 4e-14
+    result = model.ota_flicker_noise(density=density, slope=1.0, reference=1e4, vexc=1.0, spacing=SPACING, **loop)
+    beta = loop["cf"] / loop["ctot"]
+    pole = beta * loop["gm"] / (2 * math.pi * loop["cleff"])
+    output = flicker_by_hand(flicker=density / beta**2, reference=1e4, pole=pole, spacing=SPACING)
+    hand = math.sqrt(output) * loop["cf"] / 1.0
+    print(f"input 1/f {density:g} V^2/Hz at 10 kHz, beta {beta:.4f}, pole {pole / 1e3:.1f} kHz: "
+          f"OTA 1/f {result / FEMTO:.4f} fF, {hand / FEMTO:.4f} fF by hand")
+    assert result == pytest.approx(hand, rel=HAND_TOLERANCE)
+
 
 def test_ktc_by_hand():
     variance = model.ktc_variance(celsius=27, capacitance=PICO)
@@ -194,6 +330,8 @@ def test_noise_totals():
 
 LOAD = cds_load(0.31)
 NOISE = {"celsius": 85, "gamma_nf": 1.75, "cf": 2 * PICO, "ctot": 33 * PICO, "cleff": 3.6 * PICO, "vexc": 1.0}
+OTA_FLICKER = {"density": 4e-14, "slope": 1.0, "reference": 1e4, "cf": 2 * PICO, "ctot": 33 * PICO, "cleff": 3.6 * PICO,
+               "gm": 108e-6, "vexc": 1.0, "spacing": 5e-6}
 GARBLED = [
     (model.kelvin, {"celsius": -274.0}),
     (model.ktc_variance, {"celsius": 27, "capacitance": 0.0}),
@@ -204,6 +342,19 @@ GARBLED = [
     (model.cds_step, {**LOAD, "step": math.inf}),
     (model.cds_reading, {"outp": 0.05, "outn": -0.05, "g": 1.5, "cref": PICO, "cf": 2 * PICO, "vexc": 1.0}),
     (model.ripple_factor, {"frequency": math.inf, "spacing": 5e-6}),
+    (model.cds_filter, {"frequency": math.nan, "spacing": 5e-6}),
+    (model.cds_filter, {"frequency": [1e3, -1e3], "spacing": 5e-6}),
+    (model.cds_filter, {"frequency": "10k", "spacing": 5e-6}),
+    (model.cds_filter, {"frequency": [], "spacing": 5e-6}),
+    (model.cds_filter, {"frequency": 1e3, "spacing": 0.0}),
+    (model.cds_variance, {**FLICKER_CASE, "pole": 0.0}),
+    (model.cds_variance, {**FLICKER_CASE, "slope": math.nan}),
+    (model.cds_variance, {**FLICKER_CASE, "slope": 0.3}),
+    (model.cds_variance, {**FLICKER_CASE, "slope": 2.5}),
+    (model.cds_variance, {**FLICKER_CASE, "white": -1e-15}),
+    (model.cds_variance, {**FLICKER_CASE, "flicker": math.nan}),
+    (model.cds_variance, {**FLICKER_CASE, "reference": 0.0}),
+    (model.cds_variance, {**FLICKER_CASE, "spacing": -5e-6}),
     (model.ota_density, {"celsius": 85, "gamma_nf": 1.75, "gm": 0.0, "cf": 2 * PICO, "ctot": 33 * PICO}),
     (model.loop_pole, {"gm": 1e-4, "cf": 2 * PICO, "ctot": 33 * PICO, "cleff": -3.6 * PICO}),
     (model.single_pole_variance, {"density": 1e-12, "pole": math.nan}),
@@ -212,6 +363,11 @@ GARBLED = [
     (model.clamp_noise, {"celsius": 85, "cf": 2 * PICO, "vexc": 1.0, **LOAD, "cadc": "1p"}),
     (model.adc_noise, {"celsius": 85, "cf": 2 * PICO, "vexc": 0.0, **LOAD}),
     (model.noise, {**NOISE, "ctot": math.nan, **LOAD}),
+    (model.ota_flicker_noise, {**OTA_FLICKER, "gm": 0.0}),
+    (model.ota_flicker_noise, {**OTA_FLICKER, "density": -1e-14}),
+    (model.ota_flicker_noise, {**OTA_FLICKER, "vexc": math.nan}),
+    (model.ota_flicker_noise, {**OTA_FLICKER, "slope": math.inf}),
+    (model.ota_flicker_noise, {**OTA_FLICKER, "reference": -1e4}),
 ]
 
 
@@ -229,6 +385,10 @@ def test_missing_or_positional_input():
         model.transfer(**values)
     with pytest.raises(TypeError):
         model.divider(PICO, PICO, PICO, 0.0, 0.0)
+    with pytest.raises(TypeError):
+        model.cds_variance(**{name: value for name, value in FLICKER_CASE.items() if name != "slope"})
+    with pytest.raises(TypeError):
+        model.ota_flicker_noise(**{name: value for name, value in OTA_FLICKER.items() if name != "gm"})
 
 
 # Benches
@@ -246,6 +406,20 @@ def test_deck_rules(kit_name, template, context):
     assert title.startswith("* ") and kit_name in title
     assert not {".lib", ".include", ".inc"} & set(cards)
     assert kit.device("mim")["model"] in text and kit.device("nmos")["model"] in text
+
+
+@pytest.mark.parametrize("kit_name", kits.names())
+def test_flicker_deck_rules(kit_name):
+    kit = kits.load(kit_name)
+    chosen = FLICKER_BENCH[kit_name]
+    text = netlist.environment(kit).get_template("model/flicker.sp.j2").render(
+        device=chosen["device"], size=chosen["size"], celsius=27, vgs=0.5, current=chosen["current"], gm_id=10.0,
+        steps=6, resistance=LOAD_RESISTANCE, capacitance=PICO, band=NOISE_BAND, per_decade=50)
+    title, *lines = text.splitlines()
+    cards = [line.split()[0].lower() for line in lines if line.strip() and not line.startswith("*")]
+    assert title.startswith("* ") and kit_name in title
+    assert not {".lib", ".include", ".inc"} & set(cards)
+    assert text.count(kit.device(chosen["device"])["model"]) == chosen["size"]["m"] + 1
 
 
 def test_unknown_kit():
@@ -298,3 +472,64 @@ def test_transfer_against_ngspice(tmp_path, kit_name, cx, selected):
     assert feedback == pytest.approx(8 * UNIT, rel=0.02)
     assert abs(vout / result.vout - 1) <= 0.2
     assert abs(error / result.error - 1) <= 0.2
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit_name", kits.names())
+def test_flicker_against_ngspice(tmp_path, kit_name):
+    kit = kits.load(kit_name)
+    chosen = FLICKER_BENCH[kit_name]
+    device, size, current = chosen["device"], chosen["size"], chosen["current"]
+    width = size["w"] * size["m"]
+    model_name = kit.device(device)["model"]
+    start = time.monotonic()
+
+    # sweep a one-length table of the device
+    measured = tables.measure(kit_name, device, "tt", 27, tmp_path / "table", lengths=[size["l"]])
+    table = tables.Table(kit_name, device, "tt", 27, measured, source=f"{model_name} at L = {size['l']:g} um")
+    aimed = table.at_density(size["l"], current / width)
+    print(f"{kit_name} {model_name}, {size['m']} x {size['w']:g} um / {size['l']:g} um at {current * 1e6:g} uA: table "
+          f"swept in {time.monotonic() - start:.1f} s, VGS {aimed['vgs_v']:.4f} V, gm/ID {aimed['gm_id_per_v']:.2f} /V")
+
+    # run the bench from the table's VGS
+    capacitance = 1 / (2 * math.pi * LOAD_RESISTANCE * BENCH_POLE)
+    path = deck(tmp_path / "bench", kit, "flicker", device=device, size=size, celsius=27, vgs=f"{aimed['vgs_v']:.6f}",
+                current=current, gm_id=aimed["gm_id_per_v"], steps=6, resistance=LOAD_RESISTANCE,
+                capacitance=capacitance, band=NOISE_BAND, per_decade=50)
+    log = bench.run_deck(path, kit, 10, f"drain noise of {model_name}")
+    figures = bench.figures(log)
+    spectrum = np.array([[float(word) for word in line.split()[1:]] for line in log.splitlines()
+                         if line.startswith("spectrum ")])
+    frequency, density = spectrum[:, 0], spectrum[:, 1] ** 2
+    simulated = spectrum_through_cds(frequency, density, SPACING)
+
+    # take the model's figure from the table at the bench's current density
+    drain_current = figures["drain_current"]
+    row = table.at_density(size["l"], drain_current / width)
+    gm = row["gm_id_per_v"] * drain_current
+    white = 4 * model.BOLTZMANN * model.kelvin(celsius=27) * row["gamma"] * gm * LOAD_RESISTANCE**2
+    flicker = row["flicker_w_a2_hz_um"] * width * LOAD_RESISTANCE**2
+    case = {"slope": row["flicker_slope"], "reference": tables.FLICKER_HZ[1], "pole": BENCH_POLE, "spacing": SPACING}
+    expected = model.cds_variance(white=white, flicker=flicker, **case)
+    white_share = model.cds_variance(white=white, flicker=0.0, **case) / expected
+    flicker_share = model.cds_variance(white=0.0, flicker=flicker, **case) / expected
+    ratio = simulated / expected
+
+    # compare the densities at 1 kHz and at the pole
+    printed = {f: float(np.exp(np.interp(math.log(f), np.log(frequency), np.log(density)))) for f in (1e3, BENCH_POLE)}
+    table_density = {f: (white + flicker * (1e4 / f) ** row["flicker_slope"]) / (1 + (f / BENCH_POLE) ** 2)
+                     for f in printed}
+    print(f"  bench: ID {drain_current * 1e6:.4f} uA, VGS {figures['gate_source']:.4f} V, {len(frequency)} points from "
+          f"{frequency[0]:g} Hz to {frequency[-1]:.3g} Hz; table row: gm/ID {row['gm_id_per_v']:.3f} /V, "
+          f"gamma {row['gamma']:.3f}, 1/f {row['flicker_w_a2_hz_um']:.4g} A^2/Hz/um at 10 kHz, "
+          f"slope {row['flicker_slope']:.3f}")
+    print("  density " + ", ".join(f"at {f / 1e3:g} kHz ngspice {printed[f]:.4g}, table {table_density[f]:.4g} V^2/Hz"
+                                   for f in printed))
+    print(f"  CDS at {SPACING * 1e6:g} us through {BENCH_POLE / 1e3:g} kHz: "
+          f"ngspice {math.sqrt(simulated) * 1e6:.3f} uV rms, model {math.sqrt(expected) * 1e6:.3f} uV rms, "
+          f"variance ratio {ratio:.4f}; model shares white {white_share:.1%}, 1/f {flicker_share:.1%}; "
+          f"{time.monotonic() - start:.1f} s")
+    assert drain_current == pytest.approx(current, rel=0.005)
+    assert frequency[0] <= 1.0 and frequency[-1] >= 1000 * BENCH_POLE
+    assert flicker_share > 0.1
+    assert abs(ratio - 1) <= 0.2

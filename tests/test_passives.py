@@ -1,5 +1,6 @@
 """Passives at their corners, on made-up figures and in ngspice"""
 
+import dataclasses
 import json
 import math
 
@@ -117,6 +118,17 @@ def test_ratio_one_at_typical():
     assert made.resistor.ratio("typ", 27) == 1
     assert made.mim.ratio("typ") == 1 and made.mim.ratio("typ", 27) == 1
     assert made.resistor.ratio("low", 27) == pytest.approx(0.9)
+
+
+def test_simulated_ratio_by_hand():
+    # the card rises by 1e-3/K; ngspice is taken as rising by 2e-4/K from the same value at 27 C
+    made = made_up()
+    assert made.resistor.simulated_ratio("low", 85) == made.resistor.ratio("low", 85)
+    flat = dataclasses.replace(made.resistor, simulated_tc1={corner: 2e-4 for corner in CORNERS})
+    print(f"low at 85 C: card {flat.ratio('low', 85):.4f}, as simulated {flat.simulated_ratio('low', 85):.4f}")
+    assert flat.ratio("low", 85) == pytest.approx(0.9 * 1.058)
+    assert flat.simulated_ratio("low", 85) == pytest.approx(0.9 * 1.0116)
+    assert flat.simulated_ratio("high", -40) == pytest.approx(1.1 * (1 - 2e-4 * 67))
 
 
 def test_ratio_unknown_corner():

@@ -32,6 +32,7 @@ def synthetic(gm_id, id_w=None, temp=27):
         "id_w_a_um": np.asarray(id_w if id_w is not None else 1e-9 * 10.0 ** np.arange(count)),
         "gm_id_per_v": np.asarray(gm_id, float), "gm_gds": 100 - vgs, "ft_hz": 1e6 * (1 + vgs),
         "cgg_w_f_um": np.full(count, 2e-15), "gamma": np.full(count, 0.9),
+        "flicker_w_a2_hz_um": np.full(count, 1e-24), "flicker_slope": np.full(count, 1.0),
     }
     return tables.Table("sky130", "nmos", "tt", temp, data)
 
@@ -261,15 +262,17 @@ def test_garbled_table(copy, garble, reason):
         load_copy(folder)
 
 
-def test_nan_only_in_gamma(copy):
+def test_nan_only_in_noise_columns(copy):
     folder, target = copy
     lines = target.read_text().splitlines()
+    header = lines[1].split(",")
     fields = lines[40].split(",")
-    fields[-1] = "nan"
+    for name in ("gamma", "flicker_w_a2_hz_um", "flicker_slope"):
+        fields[header.index(name)] = "nan"
     target.write_text("\n".join(lines[:40] + [",".join(fields)] + lines[41:]) + "\n")
     table = load_copy(folder)
-    assert np.isnan(table.data["gamma"]).sum() >= 1
-    fields[-2] = "nan"
+    assert all(np.isnan(table.data[name]).sum() >= 1 for name in ("gamma", "flicker_w_a2_hz_um", "flicker_slope"))
+    fields[header.index("cgg_w_f_um")] = "nan"
     target.write_text("\n".join(lines[:40] + [",".join(fields)] + lines[41:]) + "\n")
     with pytest.raises(tables.TableError, match="cgg_w_f_um"):
         load_copy(folder)
@@ -288,7 +291,7 @@ def test_lengths():
         found = tables.lengths(kit_name)
         print(f"{kit_name}: {found}")
         assert found[0] == kits.load(kit_name).device("nmos")["lmin"]
-        assert found[1:] == [0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0]
+        assert found[1:] == [0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
 
 
 # the deck and its printed figures
@@ -317,7 +320,8 @@ def log(points=("0", "0.5"), sweep=9, skip=None, replace=None):
     for point in points:
         lines += [f"dc 1 {point} {1e-6 if point != '0' else 1e-11:g} 2e-5 1e-7",
                   f"ac 1 {point} 1E-14 2.1E-05",
-                  f"noise 1 {point} {NOISE_LOW:.6g} {10 * NOISE_LOW:.6g} 5E-13 4E-13"]
+                  f"noise 1 {point} {NOISE_LOW:.6g} {10 * NOISE_LOW:.6g} 5E-13 4E-13",
+                  f"flicker 1 {point} 1000 10000 2E-12 7E-13"]
     lines = ["Doing analysis at TEMP = 27.000000", *lines, "Note: Simulation executed from .control section"]
     if skip is not None:
         del lines[skip]
@@ -331,12 +335,15 @@ def test_parse():
     print({name: values.tolist() for name, values in found.items()})
     assert found["id"].tolist() == [[1e-11, 1e-6]]
     assert found["noise_high"].tolist() == [[4e-13, 4e-13]]
+    assert found["flicker_low"].tolist() == [[2e-12, 2e-12]] and found["flicker_high"].tolist() == [[7e-13, 7e-13]]
 
 
 @pytest.mark.parametrize("text, reason", [
     (log(skip=1), "0 sweep lines"),
     (log(skip=3), "1 ac lines"),
-    (log(skip=7), "1 noise lines"),
+    (log(skip=8), "1 noise lines"),
+    (log(skip=9), "1 flicker lines"),
+    (log(replace=("flicker 1 0.5 1000", "flicker 1 0.5 1100")), "1/f noise at"),
     (log(sweep=8), "8 points"),
     (log(replace=("2e-5", "2e-5x")), "not a number"),
     (log(replace=("1E-14", "nan")), "not a finite number"),
@@ -347,18 +354,22 @@ def test_parse():
     (log(replace=(f"{10 * NOISE_LOW:.6g}", f"{20 * NOISE_LOW:.6g}")), "noise at"),
     (log() + "\ndc 1 0 1e-11 2e-5 1e-7", "a second dc line"),
     ("", "0 sweep lines"),
-], ids=["no_sweep", "no_ac", "no_noise", "short_sweep", "garbled", "nan", "extra_field", "dc_off_grid", "ac_off_grid",
+], ids=["no_sweep", "no_ac", "no_noise", "no_flicker", "flicker_frequency", "short_sweep", "garbled", "nan", "extra_field", "dc_off_grid", "ac_off_grid",
         "other_length", "other_frequency", "repeated", "empty"])
 def test_parse_refuses(text, reason):
     with pytest.raises(tables.TableError, match=reason):
         tables.parse(text, [1.0], ["0", "0.5"], 9)
 
 
-def found_arrays(id_a, gm_s, noise_low, noise_high, high_hz=None):
+def found_arrays(id_a, gm_s, noise_low, noise_high, high_hz=None, flicker=None):
+    """One point's figures; flicker gives the noise at the two 1/f frequencies, else the white alone there."""
     shape = (1, 1)
     high_hz = high_hz or max(gm_s / (2 * math.pi * 1e-14) / 10, tables.NOISE_LEAST_HZ)
+    white = (10 * noise_high ** 2 - noise_low ** 2) / 9
+    flicker = flicker or (math.sqrt(max(white, 0.0)),) * 2
     values = {"vgs": 0.5, "id": id_a, "gm": gm_s, "gds": gm_s / 50, "cgg": 1e-14, "gm_op": gm_s,
-              "low_hz": high_hz / 10, "high_hz": high_hz, "noise_low": noise_low, "noise_high": noise_high}
+              "low_hz": high_hz / 10, "high_hz": high_hz, "noise_low": noise_low, "noise_high": noise_high,
+              "flicker_low": flicker[0], "flicker_high": flicker[1]}
     return {name: np.full(shape, value) for name, value in values.items()}
 
 
@@ -372,6 +383,45 @@ def test_gamma_by_hand():
     assert found["gm_id_per_v"][0] == pytest.approx(20.0)
     assert found["ft_hz"][0] == pytest.approx(1e-4 / (2 * math.pi * 1e-14))
     assert found["id_w_a_um"][0] == pytest.approx(1e-6) and found["cgg_w_f_um"][0] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("slope", [1.0, 0.84])
+def test_flicker_by_hand(slope):
+    # white W and a 1/f part K at 10 kHz falling as f^-slope: S = W + K 10^slope at 1 kHz and W + K at 10 kHz
+    gm = 1e-4
+    white = 4 * 1.380649e-23 * 300.15 * gm
+    part = 3 * white
+    high = gm / (2 * math.pi * 1e-14) / 10
+    at = lambda frequency: white + part * (1e4 / frequency) ** slope
+    found = tables.columns(found_arrays(5e-6, gm, math.sqrt(at(high / 10)), math.sqrt(at(high)),
+                                        flicker=(math.sqrt(at(1e3)), math.sqrt(at(1e4)))), [1.0], ["0.5"], 27)
+    print(f"slope {slope}: 1/f {found['flicker_w_a2_hz_um'][0]:.5g} A2/Hz/um, slope {found['flicker_slope'][0]:.4f}, "
+          f"gamma {found['gamma'][0]:.4f}")
+    assert found["flicker_w_a2_hz_um"][0] == pytest.approx(part / tables.WIDTH_UM, rel=2e-3)
+    assert found["flicker_slope"][0] == pytest.approx(slope, rel=2e-3)
+
+
+@pytest.mark.parametrize("share, counted", [(0.0099, False), (0.0101, True)])
+def test_flicker_least(share, counted):
+    # a 1/f part under a hundredth of the white noise at 10 kHz counts as none
+    gm = 1e-4
+    white = 4 * 1.380649e-23 * 300.15 * gm
+    noise = math.sqrt(white)
+    found = tables.columns(found_arrays(5e-6, gm, noise, noise, flicker=(math.sqrt(white * (1 + 10 * share)),
+                                                                         math.sqrt(white * (1 + share)))),
+                           [1.0], ["0.5"], 27)
+    print(f"1/f share {share}: {found['flicker_w_a2_hz_um'][0]:.4g} A2/Hz/um, slope {found['flicker_slope'][0]}")
+    assert bool(found["flicker_w_a2_hz_um"][0] > 0) == counted
+    assert bool(math.isnan(found["flicker_slope"][0])) != counted
+
+
+def test_flicker_that_rises_is_refused():
+    gm = 1e-4
+    white = 4 * 1.380649e-23 * 300.15 * gm
+    noise = math.sqrt(white)
+    with pytest.raises(tables.TableError, match="doesn't fall"):
+        tables.columns(found_arrays(5e-6, gm, noise, noise, flicker=(math.sqrt(2 * white), math.sqrt(3 * white))),
+                       [1.0], ["0.5"], 27)
 
 
 @pytest.mark.parametrize("density, meaningful", [(0.99e-12, False), (1.01e-12, True)])

@@ -9,6 +9,11 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
+# 1/f slopes that the CDS integral takes
+SLOPES = (0.5, 2.0)
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(16)
+_PERIODS = 64
+
 
 class Transfer(NamedTuple):
     """One charge transfer, as deviations from the reset state, in volts and farads."""
@@ -146,6 +151,22 @@ def ripple_factor(*, frequency, spacing):
     return abs(1 - np.exp(2j * np.pi * frequency * spacing))
 
 
+def cds_filter(*, frequency, spacing):
+    """|2 sin(pi f spacing)|^2: the power gain of the difference of two samples spacing seconds apart.
+
+    frequency is in hertz, one number or an array of them, none negative, and the result has its shape.
+    """
+    _positive(spacing=spacing)
+    values = np.asarray(frequency)
+    if values.dtype.kind not in "iuf" or values.size == 0:
+        raise ValueError(f"frequency = {frequency!r} is not a number or an array of numbers")
+    values = values.astype(float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError(f"frequency = {frequency!r} must be finite and not negative")
+    gain = (2 * np.sin(np.pi * values * spacing)) ** 2
+    return float(gain) if gain.ndim == 0 else gain
+
+
 # Noise
 
 def ota_density(*, celsius, gamma_nf, gm, cf, ctot):
@@ -163,6 +184,54 @@ def loop_pole(*, gm, cf, ctot, cleff):
     """The closed loop's single pole in hertz, beta gm / (2 pi cleff), with cleff the effective load per side."""
     _positive(gm=gm, cf=cf, ctot=ctot, cleff=cleff)
     return cf / ctot * gm / (2 * math.pi * cleff)
+
+
+def _flicker_integral(slope, product):
+    """The integral over x > 0 of x^-slope 4 sin^2(pi x) / (1 + (x / product)^2), with product = pole spacing.
+
+    Gauss-Legendre on octaves from x = 2^-60 to 1 and on whole periods up to x = 64. Beyond that, sin^2 is
+    replaced by its mean of 1/2, which leaves an error of order 1 / (2 pi^2 x^2) of the tail there.
+    """
+    def integrand(x):
+        return x**-slope * 4 * np.sin(np.pi * x) ** 2 / (1 + (x / product) ** 2)
+
+    def smooth(x):
+        return 2 * x**-slope / (1 + (x / product) ** 2)
+
+    def gauss(edges, function):
+        low, high = edges[:-1, None], edges[1:, None]
+        x = (low + high) / 2 + (high - low) / 2 * _NODES
+        return float(np.sum((high - low) / 2 * _WEIGHTS * function(x)))
+
+    # integrate near zero and over whole periods
+    edges = np.concatenate([2.0 ** np.arange(-60, 0), np.arange(1.0, _PERIODS + 1)])
+    body = gauss(edges, integrand)
+
+    # add the tail at the mean of sin^2, its far end in closed form
+    far = _PERIODS * 2.0 ** np.arange(0, 81)
+    tail = gauss(far, smooth) + 2 * product**2 * far[-1] ** (-slope - 1) / (slope + 1)
+    return body + tail
+
+
+def cds_variance(*, white, flicker, slope, reference, pole, spacing):
+    """The variance in V^2 of the difference of two samples spacing seconds apart, after a single pole in hertz.
+
+    The noise has the one-sided density white + flicker (reference / f)^slope in V^2/Hz, with reference in
+    hertz. The white part is white pi pole (1 - exp(-2 pi pole spacing)) in closed form, and the 1/f part is
+    flicker reference^slope spacing^(slope - 1) times a numerical integral over x = f spacing. white and
+    flicker may be zero, and slope must lie from 0.5 to 2.
+    """
+    _present(white=white, flicker=flicker)
+    _positive(reference=reference, pole=pole, spacing=spacing)
+    _finite("slope", slope)
+    if not SLOPES[0] <= slope <= SLOPES[1]:
+        raise ValueError(f"slope = {slope!r} lies outside {SLOPES[0]} to {SLOPES[1]}")
+
+    product = pole * spacing
+    thermal = white * math.pi * pole * -math.expm1(-2 * math.pi * product)
+    if flicker == 0:
+        return thermal
+    return thermal + flicker * reference**slope * spacing ** (slope - 1) * _flicker_integral(slope, product)
 
 
 def single_pole_variance(*, density, pole):
@@ -186,6 +255,22 @@ def ota_noise(*, celsius, gamma_nf, cf, ctot, cleff, vexc, samples=2):
     pole = loop_pole(gm=1.0, cf=cf, ctot=ctot, cleff=cleff)
     output = single_pole_variance(density=density, pole=pole)
     return math.sqrt(samples * output) * cf / vexc
+
+
+def ota_flicker_noise(*, density, slope, reference, cf, ctot, cleff, gm, vexc, spacing):
+    """The OTA's 1/f noise after CDS as capacitance in farads rms.
+
+    density is the differential input-referred 1/f density in V^2/Hz at reference hertz, falling as
+    f^-slope. The loop divides it by beta^2 = (cf / ctot)^2 and passes it through its pole
+    beta gm / (2 pi cleff). The two samples, spacing seconds apart, are correlated, so the variance is that of
+    their difference. The output charge is cf times the output, and the capacitance is the charge over vexc.
+    """
+    _present(density=density)
+    _positive(vexc=vexc)
+    pole = loop_pole(gm=gm, cf=cf, ctot=ctot, cleff=cleff)
+    output = cds_variance(white=0.0, flicker=density / (cf / ctot) ** 2, slope=slope, reference=reference, pole=pole,
+                          spacing=spacing)
+    return math.sqrt(output) * cf / vexc
 
 
 def clamp_noise(*, celsius, cc, cadc, ch, chys, cp_cds, cf, vexc):

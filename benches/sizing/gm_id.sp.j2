@@ -72,6 +72,14 @@ foreach gate_length {{ lengths | join(" ") }}
     let frequencies = frequency
     echo noise $gate_length $point $&frequencies $&density
     destroy all
+
+    * and at two low frequencies, where the 1/f part shows its size and slope
+    noise v(out) vgate lin 2 {{ flicker[0] }} {{ flicker[1] }}
+    setplot previous
+    let density = onoise_spectrum
+    let frequencies = frequency
+    echo flicker $gate_length $point $&frequencies $&density
+    destroy all
   end
 end
 .endc

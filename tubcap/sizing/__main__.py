@@ -6,8 +6,8 @@ import time
 from pathlib import Path
 
 from .. import ROOT, kits
-from . import passives, report, tables
-from .design import Front, SizingError
+from . import direct, passives, report, tables
+from .design import TYPICAL, Front, SizingError
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -75,6 +75,34 @@ def show(kit_name, study, index, listed):
     return unlisted
 
 
+def devices(study):
+    """The chosen step's devices as the devices file holds them, with their table figures at typical."""
+    front, chosen = study["front"], study["chosen"]
+    typical = next(record for record in chosen["records"] if record["condition"] == TYPICAL)
+    found = {}
+    for role, device in chosen["sizing"].devices.items():
+        point = typical["point"][role]
+        found[role] = {
+            "kind": device.kind, "model": front.kit.device(device.kind)["model"], "l": device.length,
+            "w": device.unit_width, "units": device.units, "current_ua": round(device.current * 1e6, 4),
+            "vgs": round(point["vgs_v"], 4), "gm_id": round(point["gm_id_per_v"], 3),
+        }
+    return found
+
+
+def check_devices(studies, jobs=None):
+    """Run every chosen device directly in ngspice; return the results and whether each held its table."""
+    chosen = {name: devices(study) for name, study in studies.items()}
+    print(f"\nrunning the {sum(len(roles) for roles in chosen.values())} chosen devices directly in ngspice", flush=True)
+    results = direct.run(chosen, jobs=jobs)
+    print()
+    print(direct.table(results))
+    for result in results:
+        for reason in result["misses"] + ([result["error"]] if result["error"] else []):
+            print(f"{result['kit']} {result['role']}: {reason}", file=sys.stderr)
+    return results, all(direct.verdict(result) == "pass" for result in results)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tubcap.sizing", description=__doc__)
     parser.add_argument("--kit", action="append", help="kit name (default: every kit)")
@@ -102,14 +130,19 @@ def main(argv=None):
     listed, unlisted = pending_keys(), []
     for name, study in studies.items():
         unlisted += show(name, study, index, listed)
+    results, held = check_devices(studies, args.jobs)
     if args.doc:
         from . import doc
-        for path in doc.write(studies, args.tables):
+        for path in doc.write(studies, args.tables, results=results):
             print(f"wrote {path.relative_to(ROOT)}")
+    status = 0
+    if not held:
+        print("error: a chosen device misses its table in a direct run", file=sys.stderr)
+        status = 1
     if unlisted:
         print(f"error: unmet and not in signoff/pending: {', '.join(unlisted)}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

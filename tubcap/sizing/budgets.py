@@ -3,6 +3,8 @@
 import cmath
 import math
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
@@ -279,6 +281,43 @@ def adc_charge(*, temp_c, cadc, g, cf):
     return 2 * per_side / g ** 2 * cf ** 2
 
 
+def cds_filter(*, frequency, spacing):
+    """Power gain of the difference of two samples spacing apart, |2 sin(pi f spacing)|^2."""
+    return 4 * np.sin(np.pi * np.asarray(frequency, float) * spacing) ** 2
+
+
+def cds_flicker_variance(*, terms, reference, pole, spacing, points_per_decade=400):
+    """Variance of the CDS difference of 1/f noise through a single pole.
+
+    Each term is (density at the reference frequency in V^2/Hz, slope), so its one-sided density is
+    density (reference / f) ** slope. The integral runs on a log grid from a millionth of 1/spacing,
+    where the filter has removed it all, to ten thousand times the pole."""
+    _positive(reference=reference, pole=pole, spacing=spacing)
+    kept = []
+    for density, slope in terms:
+        _not_negative(density=density)
+        if not (isinstance(slope, (int, float)) and 0.5 <= slope <= 1.5):
+            raise ValueError(f"a 1/f slope of {slope!r} is outside 0.5 to 1.5")
+        if density > 0:
+            kept.append((density, slope))
+    if not kept:
+        return 0.0
+    low, high = 1e-6 / spacing, 1e4 * max(pole, 1 / spacing)
+    frequency = np.logspace(math.log10(low), math.log10(high), int(points_per_decade * math.log10(high / low)) + 1)
+    spectrum = sum(density * (reference / frequency) ** slope for density, slope in kept)
+    integrand = spectrum / (1 + (frequency / pole) ** 2) * cds_filter(frequency=frequency, spacing=spacing) * frequency
+    return float(np.trapezoid(integrand, np.log(frequency)))
+
+
+def ota_flicker_charge(*, terms, reference, cf, beta, pole, spacing):
+    """Variance of the differential charge that the OTA's 1/f noise leaves in the CDS difference.
+
+    terms are the differential input-referred 1/f densities and slopes; the loop refers them to the
+    output by 1/beta and the feedback capacitor turns the output into charge."""
+    _positive(cf=cf, beta=beta)
+    return (cf / beta) ** 2 * cds_flicker_variance(terms=terms, reference=reference, pole=pole, spacing=spacing)
+
+
 def capacitance_noise(charge_variance, vexc):
     """Input-referred capacitance noise, rms, of a charge variance."""
     _not_negative(charge_variance=charge_variance)
@@ -307,12 +346,39 @@ def sense_ripple(*, ripple, c_sense_vdd, cf, frequency, tau):
     return ripple * c_sense_vdd / cf * loop_fraction(frequency=frequency, tau=tau)
 
 
+def output_common_mode(*, current, c_cm, frequency, unity):
+    """Output common-mode ripple of a common-mode current per side, held by a common-mode loop of unity-gain frequency unity."""
+    _not_negative(current=current, unity=unity)
+    _positive(c_cm=c_cm, frequency=frequency)
+    return current / (2 * math.pi * c_cm * abs(1j * frequency + unity))
+
+
+def common_mode_conversion(*, cf, plus, minus, beta, frequency, tau):
+    """Differential output per volt of output common mode that returns through Cf to unequal summing nodes."""
+    _positive(cf=cf, plus=plus, minus=minus, beta=beta)
+    return cf * abs(1 / plus - 1 / minus) / beta * loop_fraction(frequency=frequency, tau=tau)
+
+
+def output_current_ripple(*, current, gm, beta, cleff, frequency):
+    """Differential output ripple of a differential current into the outputs of the closed loop."""
+    _not_negative(current=current)
+    _positive(gm=gm, beta=beta, cleff=cleff, frequency=frequency)
+    return current / abs(beta * gm + 2j * math.pi * frequency * cleff)
+
+
 def rejection_db(*, ripple, output):
     _positive(ripple=ripple, output=output)
     return 20 * math.log10(ripple / output)
 
 
 # Headroom
+
+def offset_output(*, offset, beta):
+    """Move of each OTA output from VCMO for an input offset, Vos / (2 beta), once reset opens."""
+    _not_negative(offset=offset)
+    _positive(beta=beta)
+    return offset / (2 * beta)
+
 
 def saturation_voltage(*, gm_id, temp_c):
     """VDS that keeps a device in saturation, 2 / (gm/ID), at least 4 UT."""

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import ROOT, kits
-from . import budgets
+from . import budgets, pair_offset_mv
 from . import passives as passive_data
 from . import tables as table_data
 
@@ -118,10 +118,13 @@ class Device:
     gm_id: float
     density: float
     current: float
+    units: int = 0
+    unit_width: float = 0.0
 
     @property
     def width(self):
-        return self.current / self.density
+        """The drawn width where the device has units, else the width that its current and density give."""
+        return self.units * self.unit_width if self.units else self.current / self.density
 
 
 @dataclass
@@ -179,15 +182,19 @@ class Front:
     def unit(self, condition):
         return self.front["unit_ff"] * FEMTO * self.mim(condition)
 
-    def spread(self, condition, reference_bias):
-        """Bias current at a condition over its typical value."""
+    def simulated_resistor(self, condition):
+        return self.passives.resistor.simulated_ratio(condition.res, condition.temp)
+
+    def spread(self, condition, reference_bias, simulated=False):
+        """Bias current at a condition over its typical value, with the card's resistor or as ngspice simulates it."""
+        resistor = self.simulated_resistor(condition) if simulated else self.resistor(condition)
         if reference_bias:
-            return 1 / self.resistor(condition)
+            return 1 / resistor
         length = self.bias["core_length"]
         slope = self.table("nmos", condition.process, condition.temp).slope_factor(length)
         typical = self.table("nmos", TYPICAL.process, TYPICAL.temp).slope_factor(length)
         return (slope * budgets.thermal_voltage(condition.temp)) / \
-            (typical * budgets.thermal_voltage(TYPICAL.temp)) / self.resistor(condition)
+            (typical * budgets.thermal_voltage(TYPICAL.temp)) / resistor
 
     def point(self, device, condition, spread):
         """Every table column of a device whose current has moved by spread."""
@@ -219,10 +226,22 @@ class Front:
         }
 
     # Sizing
-    def typical_device(self, role, kind, length, gm_id, current):
+    def typical_device(self, role, kind, length, gm_id, current, draw=True):
         table = self.table(kind, TYPICAL.process, TYPICAL.temp)
         density = table.at_gm_id(length, gm_id)["id_w_a_um"]
-        return Device(role, kind, length, gm_id, density, current)
+        device = Device(role, kind, length, gm_id, density, current)
+        return self.draw(device) if draw else device
+
+    @staticmethod
+    def draw(device, even=False, up=False):
+        """The device as units of the tables' width in parallel, with the current density that they give.
+
+        The kits' models carry a different current per um in a finger much wider or narrower than the
+        tables' 5 um, so every device is drawn in units of exactly that width."""
+        unit, step = table_data.WIDTH_UM, 2 if even else 1
+        ratio = device.current / device.density / unit / step
+        units = step * max(1, math.ceil(ratio - 1e-9) if up else round(ratio))
+        return replace(device, units=units, unit_width=unit, density=device.current / (units * unit))
 
     def tau_target(self):
         return budgets.largest_tau(settle_limit=self.limits["settling"] * (1 - self.margin),
@@ -237,7 +256,7 @@ class Front:
         target = self.tau_target()
 
         # size the tail, with the pair's own capacitance on the summing node
-        pair = self.typical_device("pair", "pmos", ota["pair_length"], ota["pair_gm_id"], 1.0)
+        pair = self.typical_device("pair", "pmos", ota["pair_length"], ota["pair_gm_id"], 1.0, draw=False)
         every = [(condition, self.spread(condition, levers.reference_bias)) for condition in conditions()]
         points = [(condition, spread, self.point(pair, condition, spread)) for condition, spread in every]
         needed, previous = 0.0, -1.0
@@ -252,8 +271,28 @@ class Front:
                 needed = max(needed, gm / (point["gm_id_per_v"] * spread))
         else:
             raise SizingError(f"the tail on {self.kit.name} did not settle to one value; the pair loads its own node too much")
-        sizing.tail = 2 * needed
-        sizing.devices["pair"] = replace(pair, current=sizing.tail / 2)
+
+        # draw the pair, then find the least current that settles with the drawn width
+        drawn = self.draw(replace(pair, current=needed), even=True, up=True)
+        width = drawn.width
+
+        def settles(current):
+            for condition, spread in every:
+                point = self.table("pmos", condition.process, condition.temp).at_density(pair.length, current * spread / width)
+                caps = self.capacitors(condition, sizing, c_in=point["cgg_w_f_um"] * width)
+                if point["gm_id_per_v"] * current * spread < budgets.required_gm(tau=target, beta=caps["beta"],
+                                                                                   cleff=caps["cleff"]):
+                    return False
+            return True
+
+        low, high = 0.5 * needed, 2 * needed
+        if settles(low) or not settles(high):
+            raise SizingError(f"the drawn pair on {self.kit.name} needs a current outside half to twice the undrawn one")
+        while high - low > 1e-6 * high:
+            middle = (low + high) / 2
+            low, high = (low, middle) if settles(middle) else (middle, high)
+        sizing.tail = 2 * high
+        sizing.devices["pair"] = replace(drawn, current=high, density=high / width)
 
         # size the branches
         if levers.kick_branches:
@@ -334,6 +373,19 @@ class Front:
         return budgets.residue_range(hysteresis_units=shift / per_unit, offset_sigma=self.limits["comparator_offset"],
                                      volts_per_unit=per_unit, sigmas=self.front["comparator_sigmas"])
 
+    def offset(self, sizing, point):
+        """Standard deviation of the OTA's input offset: the pair, and the sinks and top sources through their gm."""
+        devices, kit = sizing.devices, self.kit
+        gm = {role: point[role]["gm_id_per_v"] * devices[role].current for role in ("pair", "sink", "top")}
+        total = 0.0
+        for role in ("pair", "sink", "top"):
+            device = devices[role]
+            if not device.units:
+                raise SizingError(f"the {role} has no units drawn, so its mismatch can't be taken")
+            sigma = pair_offset_mv(kit, device.unit_width, device.length, device.units, device.kind) * 1e-3
+            total += (gm[role] / gm["pair"] * sigma) ** 2
+        return math.sqrt(total)
+
     def headroom(self, condition, sizing):
         """Volts left in every stack of the folded cascode."""
         spread = self.spread(condition, sizing.levers.reference_bias)
@@ -343,7 +395,8 @@ class Front:
                  for role, values in point.items()}
         vgs = {role: values["vgs_v"] for role, values in point.items()}
         vdd = self.vdd(condition)
-        swing = self.swing(condition, self.capacitors(condition, sizing))
+        caps = self.capacitors(condition, sizing, c_in=point["pair"]["cgg_w_f_um"] * devices["pair"].width)
+        swing = self.swing(condition, caps) + self.offset_swing(sizing, point, caps)
         return {
             "input": vdd - self.vcmi - vgs["pair"] - vdsat["tail"],
             "pair_drain": self.vcmi + vgs["pair"] - vdsat["pair"] - vdsat["sink"],
@@ -352,6 +405,11 @@ class Front:
             "ncascode_bias": vdd - vdsat["sink"] - vgs["ncascode"] - vdsat["tail"],
             "pcascode_bias": vdd - vdsat["top"] - vgs["pcascode"] - vdsat["sink"],
         }
+
+    def offset_swing(self, sizing, point, caps):
+        """Each output's move from VCMO for the OTA's offset at its three sigma."""
+        sigma = self.offset(sizing, point)
+        return budgets.offset_output(offset=self.levers["offset_sigmas"] * sigma, beta=caps["beta"])
 
     def evaluate(self, condition, sizing):
         """Every budget's figure at one condition."""
@@ -377,8 +435,15 @@ class Front:
         figures["branch"] = sizing.branch * spread
         figures["slew_need"] = budgets.slew_current(cleff=caps["cleff"], swing=self.swing(condition, caps), tau=tau)
 
-        # supply current
+        # supply current, and the same with the resistor as ngspice simulates it
+        simulated = self.spread(condition, levers.reference_bias, simulated=True)
         figures["current"] = self.current(condition, sizing, spread)
+        figures["current_simulated"] = self.current(condition, sizing, simulated)
+        pair_simulated = self.point(devices["pair"], condition, simulated)
+        figures["tau_simulated"] = budgets.time_constant(gm=pair_simulated["gm_id_per_v"] * devices["pair"].current *
+                                                         simulated, beta=caps["beta"], cleff=caps["cleff"])
+        figures["settle_simulated"] = budgets.settle_time(tau=figures["tau_simulated"], excitation_delay=delay,
+                                                          accuracy=self.timing["accuracy"])
 
         # noise
         gamma = budgets.gamma_nf(gamma_input=point["pair"]["gamma"], gm_input=gm["pair"],
@@ -386,18 +451,23 @@ class Front:
                                  gamma_top=point["top"]["gamma"], gm_top=gm["top"])
         ota = 2 * budgets.ota_sample_charge(temp_c=condition.temp, gamma_nf=gamma, cf=caps["cf"], ctot=caps["ctot"],
                                             cleff=caps["cleff"])
+        flicker = budgets.ota_flicker_charge(terms=self.flicker_terms(sizing, point, gm), reference=table_data.FLICKER_HZ[1],
+                                             cf=caps["cf"], beta=caps["beta"], pole=1 / (2 * math.pi * tau),
+                                             spacing=self.timing["clamp_to_hold_us"] * MICRO)
         clamp = budgets.clamp_charge(temp_c=condition.temp, c_node=caps["cds_node"], g=caps["g"], cf=caps["cf"])
         adc = budgets.adc_charge(temp_c=condition.temp, cadc=caps["cadc"], g=caps["g"], cf=caps["cf"])
         figures["gamma_nf"] = gamma
         figures["noise"] = {
             "ota": budgets.capacitance_noise(ota, self.vref),
+            "flicker": budgets.capacitance_noise(flicker, self.vref),
             "clamp": budgets.capacitance_noise(clamp, self.vref),
-            "total": budgets.capacitance_noise(ota + clamp, self.vref),
+            "thermal": budgets.capacitance_noise(ota + clamp, self.vref),
+            "total": budgets.capacitance_noise(ota + flicker + clamp, self.vref),
             "adc": budgets.capacitance_noise(adc, self.vref),
         }
 
         # supply rejection
-        figures["psrr"] = self.rejection(caps, tau)
+        figures["psrr"] = self.rejection(condition, sizing, caps, tau, gm, point, c_in)
 
         # loop gain
         gds = {role: gm[role] / point[role]["gm_gds"] for role in devices}
@@ -411,6 +481,8 @@ class Front:
         figures["residue_units"] = self.residue_units(condition, caps)
         figures["swing"] = self.swing(condition, caps)
         figures["headroom"] = self.headroom(condition, sizing)
+        figures["offset"] = self.offset(sizing, point)
+        figures["offset_swing"] = self.offset_swing(sizing, point, caps)
         figures["error"] = self.transfer_error(condition, sizing, gain, c_in)
         figures["release"] = self.release_error(condition, caps, tau, levers)
         return figures
@@ -438,7 +510,47 @@ class Front:
         parts["active"] = active
         return parts
 
-    def rejection(self, caps, tau):
+    def flicker_terms(self, sizing, point, gm):
+        """The differential input-referred 1/f densities at the tables' reference frequency, with their slopes.
+
+        The pair, the folding sinks and the top sources count; the cascodes are degenerated by them and the
+        tail's noise is common mode."""
+        terms = []
+        for role in ("pair", "sink", "top"):
+            density, slope = point[role]["flicker_w_a2_hz_um"], point[role]["flicker_slope"]
+            if math.isnan(density):
+                raise SizingError(f"the {role}'s table gives no 1/f noise at its current density")
+            if density > 0:
+                terms.append((2 * density * sizing.devices[role].width / gm["pair"] ** 2, slope))
+        return terms
+
+    def gate_line_share(self):
+        """Share of the supply ripple on a PMOS gate line's source-gate voltage: its capacitance to ground
+        against its decoupling to VDD."""
+        ground = self.psrr["gate_line_ground_ff"] * FEMTO
+        return ground / (ground + self.psrr["gate_line_decoupling_pf"] * PICO)
+
+    def common_mode_ripple(self, sizing, gm, point, caps):
+        """Ripple currents of the top sources and the tail, whose gate lines carry a share of the supply ripple.
+
+        Returns the output common-mode ripple that the CMFB on the sinks leaves, the differential current
+        that three sigma of the top sources' mismatch makes, and the common-mode loop's unity-gain frequency."""
+        psrr = self.psrr
+        ripple, frequency = psrr["ripple_mv"] * 1e-3, psrr["ripple_mhz"] * 1e6
+        gate = self.gate_line_share() * ripple
+
+        # take the top sources' and the tail's currents per side, added in magnitude
+        current = gate * (gm["top"] + gm["tail"] / 2)
+        unity = psrr["cmfb_share"] * gm["sink"] / (2 * math.pi * caps["cleff"])
+        common = budgets.output_common_mode(current=current, c_cm=caps["cleff"], frequency=frequency, unity=unity)
+
+        # mismatch of the top sources' gm, from their threshold mismatch
+        top = sizing.devices["top"]
+        sigma = pair_offset_mv(self.kit, top.unit_width, top.length, top.units, top.kind) * 1e-3
+        differential = psrr["mismatch_sigmas"] * sigma * point["top"]["gm_id_per_v"] * gm["top"] * gate
+        return common, differential, unity
+
+    def rejection(self, condition, sizing, caps, tau, gm, point, c_in):
         psrr = self.psrr
         ripple, frequency = psrr["ripple_mv"] * 1e-3, psrr["ripple_mhz"] * 1e6
         spacing = 0.5 / (psrr["clock_khz"] * 1e3)
@@ -448,7 +560,29 @@ class Front:
         allowed = ripple / 10 ** (self.limits["psrr"] / 20) / factor
         own = ripple / 10 ** (psrr["ota_allocation_db"] / 20)
         per_farad = budgets.sense_ripple(ripple=ripple, c_sense_vdd=1.0, cf=caps["cf"], frequency=frequency, tau=tau)
+
+        # the OTA's own rejection at each end of the range: the output common mode returning through Cf to
+        # unequal summing nodes, and the top sources' mismatch
+        ends = {}
+        for cx_pf in self.front["cx_pf"]:
+            end = self.capacitors(condition, sizing, cx=cx_pf, c_in=c_in)
+            end_tau = budgets.time_constant(gm=gm["pair"], beta=end["beta"], cleff=end["cleff"])
+            common, differential, unity = self.common_mode_ripple(sizing, gm, point, end)
+            conversion = budgets.common_mode_conversion(cf=end["cf"], plus=end["plus"], minus=end["minus"],
+                                                        beta=end["beta"], frequency=frequency, tau=end_tau)
+            mismatch = budgets.output_current_ripple(current=differential, gm=gm["pair"], beta=end["beta"],
+                                                     cleff=end["cleff"], frequency=frequency)
+            output = conversion * common + mismatch
+            ends[cx_pf] = {
+                "common": common, "conversion": conversion, "from_common": conversion * common, "mismatch": mismatch,
+                "own_db": budgets.rejection_db(ripple=ripple, output=output), "cmfb_unity": unity,
+                "common_allowed": max(own - mismatch, 0.0) / conversion,
+            }
         return {
+            "ends": ends,
+            "own_db": min(end["own_db"] for end in ends.values()),
+            "common": max(end["common"] for end in ends.values()),
+            "common_allowed": min(end["common_allowed"] for end in ends.values()),
             "factor": factor,
             "factor_locked": budgets.cds_difference(frequency=frequency, spacing=self.timing["clamp_to_hold_us"] * MICRO),
             "fraction": budgets.loop_fraction(frequency=frequency, tau=tau),

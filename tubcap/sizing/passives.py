@@ -59,6 +59,12 @@ class Resistor:
         """Sheet resistance at (corner, temp) over that at (typ, 27)."""
         return _ratio(self.sheet_ohm, corner, temp)
 
+    def simulated_ratio(self, corner, temp):
+        """The same ratio as ngspice gives it, where its coefficient differs from the card's."""
+        if self.simulated_tc1 is None:
+            return self.ratio(corner, temp)
+        return self.ratio(corner, 27) * (1 + self.simulated_tc1[corner] * (temp - 27))
+
 
 @dataclass(frozen=True)
 class Mim:

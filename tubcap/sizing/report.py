@@ -62,6 +62,8 @@ def rows(front):
          "max", 1e-3),
         (Row("psrr", "PSRR at 1 MHz in the reading", lambda r: r["psrr"]["reading_db"], False, "dB", 1),
          "min", limits["psrr"]),
+        (Row("ota_psrr", "OTA's own rejection at 1 MHz", lambda r: r["psrr"]["own_db"], False, "dB", 1),
+         "min", front.psrr["ota_allocation_db"]),
         (Row("sense_vdd", "SENSE to VDD that 40 dB allows", lambda r: r["psrr"]["sense_max"], False, "fF", 1e15),
          "min", front.psrr["sense_vdd_ff"] * FEMTO),
         (Row("transfer_error", "transfer error budget", lambda r: max(t["total"] for t in r["error"].values()), True,
@@ -197,13 +199,16 @@ def tables(front, steps, chosen):
     # devices
     typical = next(record for record in records if record["condition"] == TYPICAL)
     table = Table("Devices at typical", ["device", "kind", "L", "W", "current", "gm/ID", "VGS", "gm", "gm/gds", "fT",
-                                         "gamma"])
+                                         "gamma", "1/f at 10 kHz", "1/f slope"])
     for role, device in sizing.devices.items():
         point = typical["point"][role]
-        table.rows.append([role, kit.device(device.kind)["model"], f"{device.length:g} um", f"{device.width:.2f} um",
-                           f"{device.current * 1e6:.2f} uA", f"{point['gm_id_per_v']:.1f}", f"{point['vgs_v']:.3f} V",
+        flicker = point["flicker_w_a2_hz_um"] * device.width
+        table.rows.append([role, kit.device(device.kind)["model"], f"{device.length:g} um",
+                           f"{device.units} x {device.unit_width:g} um", f"{device.current * 1e6:.2f} uA",
+                           f"{point['gm_id_per_v']:.1f}", f"{point['vgs_v']:.3f} V",
                            f"{typical['gm'][role] * 1e6:.1f} uS", f"{point['gm_gds']:.0f}",
-                           f"{point['ft_hz'] / 1e6:.0f} MHz", f"{point['gamma']:.2f}"])
+                           f"{point['ft_hz'] / 1e6:.0f} MHz", f"{point['gamma']:.2f}",
+                           f"{flicker:.3g} A2/Hz", _f(point["flicker_slope"])])
     table.note = (f"Folding sinks and top sources at gm/ID {sizing.folding_gm_id:g}, Chys {sizing.chys * 1e15:.2f} fF "
                   f"per side.")
     found.append(table)
@@ -243,30 +248,43 @@ def tables(front, steps, chosen):
         caps = record["caps"]
         return [f"{record['gm']['pair'] * 1e6:.1f} uS", f"{caps['beta']:.4f}", f"{caps['cleff'] * 1e12:.2f} pF",
                 f"{record['tau'] * 1e9:.0f} ns", f"{record['settle'] * 1e9:.0f} ns",
+                f"{record['settle_simulated'] * 1e9:.0f} ns",
                 f"{record['hold_error'] * 100:.4f} %", f"{record['kick'] * 1e3:.1f} mV",
                 f"{record['steered'] * 1e6:.2f} uA", f"{record['branch'] * 1e6:.2f} uA",
                 f"{record['slew_need'] * 1e6:.2f} uA"]
-    with_worst("Settling at Cx = 12 pF", ["gm", "beta", "CLeff", "tau", "settled", "left at the hold edge",
+    with_worst("Settling at Cx = 12 pF", ["gm", "beta", "CLeff", "tau", "settled", "settled, resistor as simulated",
+                                          "left at the hold edge",
                                           "kick", "steered by the kick", "branch", "slew current"],
                lambda r: r["settle"], settling,
-               note="Timed from the clamp edge with the excitation edge 0.1 us late, the ADC's load included.")
+               note="Timed from the clamp edge with the excitation edge 0.1 us late, the ADC's load included. The "
+                    "bias follows the resistor's card; the column beside it takes the resistor as ngspice simulates "
+                    "it, which is what a bench will show.")
 
     # supply current
     def current(record):
         parts = record["current"]
         return [f"{parts[name] * 1e6:.3f} uA" for name in ("ota_active", "ota_standby", "bias_core", "excitation",
-                                                            "logic", "total")]
-    with_worst("Supply current at 10 kS/s", ["OTA active", "OTA standby", "bias core", "excitation", "logic", "total"],
-               lambda r: r["current"]["total"], current)
+                                                            "logic", "total")] + \
+            [f"{record['current_simulated']['total'] * 1e6:.3f} uA"]
+    with_worst("Supply current at 10 kS/s", ["OTA active", "OTA standby", "bias core", "excitation", "logic", "total",
+                                             "total, resistor as simulated"],
+               lambda r: r["current"]["total"], current,
+               note="The bias-derived parts follow the resistor's card. The last column takes the resistor as ngspice "
+                    "simulates it, which is what the supply bench will show before it scales its figure by the card.")
 
     # noise
     def noise(record):
         terms = record["noise"]
         return [f"{record['gamma_nf']:.2f}", f"{terms['ota'] * 1e15:.3f} fF", f"{terms['clamp'] * 1e15:.3f} fF",
+                f"{terms['thermal'] * 1e15:.3f} fF", f"{terms['flicker'] * 1e15:.3f} fF",
                 f"{terms['total'] * 1e15:.3f} fF", f"{terms['adc'] * 1e15:.3f} fF"]
-    with_worst("Capacitance noise", ["gamma nf", "OTA, two samples", "clamps through 1/g", "total",
-                                     "ADC's own, apart"], lambda r: r["noise"]["total"], noise,
-               note="Thermal noise only. The ADC's own kT/Cadc belongs to the ADC and is stated apart.")
+    with_worst("Capacitance noise", ["gamma nf", "OTA thermal, two samples", "clamps through 1/g", "thermal total",
+                                     "OTA 1/f through CDS", "total", "ADC's own, apart"],
+               lambda r: r["noise"]["total"], noise,
+               note="The 1/f term takes each device's 1/f density and slope from the tables at its current, refers "
+                    "the pair's, the sinks' and the top sources' to the input, and integrates them through the loop's "
+                    "pole and the CDS filter |2 sin(pi f T)|^2 with T = 5 us. The ADC's own kT/Cadc belongs to the "
+                    "ADC and is stated apart.")
 
     # supply rejection
     def rejection(record):
@@ -274,6 +292,26 @@ def tables(front, steps, chosen):
         return [f"{terms['fraction']:.3f}", f"{terms['sense'] * 1e6:.1f} uV", f"{terms['factor']:.2f}",
                 f"{terms['factor_locked']:.2f}", f"{terms['own_needed_db']:.1f} dB", f"{terms['reading_db']:.1f} dB",
                 f"{terms['sense_max'] * 1e15:.1f} fF", f"{terms['pins_gain_db']:.1f} dB"]
+    def own(record):
+        terms = record["psrr"]
+        cells = []
+        for cx_pf, end in terms["ends"].items():
+            cells += [f"{end['common'] * 1e6:.0f} uV / {end['common_allowed'] * 1e6:.0f} uV",
+                      f"{end['from_common'] * 1e6:.1f} + {end['mismatch'] * 1e6:.1f} uV = {end['own_db']:.1f} dB"]
+        return cells
+    header = []
+    for cx_pf in front.front["cx_pf"]:
+        header += [f"common mode / allowed at {cx_pf:g} pF", f"from common mode + mismatch at {cx_pf:g} pF"]
+    with_worst("OTA's own rejection at 1 MHz", header, lambda r: r["psrr"]["own_db"], own, largest=False,
+               note=f"{front.psrr['ripple_mv']:g} mV of ripple. The top sources' and the tail's gate lines carry "
+                    f"{front.gate_line_share() * 100:.2g} % of it ({front.psrr['gate_line_ground_ff']:g} fF to ground against "
+                    f"{front.psrr['gate_line_decoupling_pf']:g} pF to VDD), the CMFB drives "
+                    f"{front.psrr['cmfb_share'] * 100:g} % of the sinks' gm, and the top sources differ by "
+                    f"{front.psrr['mismatch_sigmas']:g} sigma of their mismatch. The output common mode returns "
+                    f"through Cf to the unequal summing nodes, Cf (1/C+ - 1/C-) / beta, times the loop's share at "
+                    f"1 MHz. The allowed common mode is what leaves the OTA its "
+                    f"{front.psrr['ota_allocation_db']:g} dB with the mismatch term.")
+
     with_worst("Supply rejection at 1 MHz", ["loop share", "from 10 fF SENSE to VDD", "CDS at 5.5 periods",
                                              "CDS at 5.0 periods", "OTA's own needed", "reading with the OTA's allocation",
                                              "SENSE to VDD allowed", "pins read better by"],
@@ -283,10 +321,15 @@ def tables(front, steps, chosen):
 
     # headroom
     def headroom(record):
-        return [f"{value * 1e3:.0f} mV" for value in record["headroom"].values()] + [f"{record['swing'] * 1e3:.0f} mV"]
+        return [f"{value * 1e3:.0f} mV" for value in record["headroom"].values()] + \
+            [f"{record['swing'] * 1e3:.0f} mV", f"{record['offset'] * 1e3:.2f} mV", f"{record['offset_swing'] * 1e3:.0f} mV"]
     with_worst("Headroom of each stack", ["input", "pair drain", "output low", "output high", "n cascode bias",
-                                          "p cascode bias", "swing per side"],
-               lambda r: min(r["headroom"].values()), headroom, largest=False)
+                                          "p cascode bias", "residue swing per side", "OTA offset sigma",
+                                          "offset per side at 3 sigma"],
+               lambda r: min(r["headroom"].values()), headroom, largest=False,
+               note="The output stacks carry the residue's swing and three sigma of the OTA's offset over 2 beta. The "
+                    "offset is the pair's, the sinks' and the top sources' threshold mismatch from the kit's "
+                    "coefficients, referred to the input through their gm.")
 
     # transfer error
     def error(record):

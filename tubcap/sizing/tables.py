@@ -16,14 +16,17 @@ from . import budgets
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
 DEVICES = ("nmos", "pmos")
-COLUMNS = ("l_um", "vgs_v", "id_w_a_um", "gm_id_per_v", "gm_gds", "ft_hz", "cgg_w_f_um", "gamma")
+COLUMNS = ("l_um", "vgs_v", "id_w_a_um", "gm_id_per_v", "gm_gds", "ft_hz", "cgg_w_f_um", "gamma", "flicker_w_a2_hz_um",
+           "flicker_slope")
+# columns that may be nan: below the current floor, or where the 1/f part is too small to measure
+MAY_BE_NAN = ("gamma", "flicker_w_a2_hz_um", "flicker_slope")
 FOLDER = ROOT / "build" / "sizing" / "tables"
 WIDTH_UM = 5.0
 
 EXCERPT = ROOT / "tests" / "cases" / "sizing"
 EXCERPT_RUNS = ROOT / "build" / "sizing" / "excerpt"
 EXCERPT_LENGTHS_UM = (1.0, 4.0)
-GRID_UM = (0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+GRID_UM = (0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 COMMAND = "python3 -m tubcap.sizing.tables"
 
 SWEEP_STEP = 0.005
@@ -31,13 +34,17 @@ DRAIN_STEP = 0.005
 CGG_FREQUENCY = 1e6
 NOISE_BELOW_FT = 10
 NOISE_LEAST_HZ = 1e4
+# the 1/f part of the drain noise is taken at these two frequencies; the table gives it at the second
+FLICKER_HZ = (1e3, 1e4)
+FLICKER_LEAST = 0.01
 FLOOR_A_UM = 1e-12
 
 # SKY130 cards are in um under the kit's own scale option, SG13G2 cards in metres
 LENGTH_SCALE = {"": "1", "u": "1e-6"}
-LOG_COLUMNS = ("id_w_a_um", "ft_hz")
-FIGURES = ("vgs", "id", "gm", "gds", "cgg", "gm_op", "low_hz", "high_hz", "noise_low", "noise_high")
-FIELDS = {"sweep": 2, "dc": 5, "ac": 4, "noise": 6}
+LOG_COLUMNS = ("id_w_a_um", "ft_hz", "flicker_w_a2_hz_um")
+FIGURES = ("vgs", "id", "gm", "gds", "cgg", "gm_op", "low_hz", "high_hz", "noise_low", "noise_high", "flicker_low",
+           "flicker_high")
+FIELDS = {"sweep": 2, "dc": 5, "ac": 4, "noise": 6, "flicker": 6}
 
 
 class TableError(ValueError):
@@ -113,7 +120,7 @@ def render(kit, device, process, temp, length_list, step=0.025):
         drain=[round(middle - DRAIN_STEP, 6), middle, round(middle + DRAIN_STEP, 6)], drain_step=DRAIN_STEP,
         sweep=(-SWEEP_STEP, round(kit.vdd + SWEEP_STEP, 6), SWEEP_STEP), points_per_sweep=_sweep_count(kit) // 3,
         stride=stride, points=points, cgg_frequency=f"{CGG_FREQUENCY:g}",
-        noise_below_ft=NOISE_BELOW_FT, noise_least=f"{NOISE_LEAST_HZ:g}",
+        noise_below_ft=NOISE_BELOW_FT, noise_least=f"{NOISE_LEAST_HZ:g}", flicker=[f"{value:g}" for value in FLICKER_HZ],
         gm_vector=kit["netlist"]["operating_point"].format(instance=instance.lower(), model=model, parameter="gm"),
     )
 
@@ -168,6 +175,11 @@ def parse(log, length_list, points, sweep_count):
             key = (row, points.index(words[2]))
             if kind == "ac":
                 found["cgg"][key], found["gm_op"][key] = values[1:]
+            elif kind == "flicker":
+                low, high, found["flicker_low"][key], found["flicker_high"][key] = values[1:]
+                if not all(math.isclose(value, due, rel_tol=1e-6) for value, due in zip((low, high), FLICKER_HZ)):
+                    raise TableError(f"1/f noise at {low:g} Hz and {high:g} Hz, not at {FLICKER_HZ[0]:g} Hz and "
+                                     f"{FLICKER_HZ[1]:g} Hz")
             else:
                 low, high, found["noise_low"][key], found["noise_high"][key] = values[1:]
                 if not (low > 0 and math.isclose(high, 10 * low, rel_tol=1e-5)):
@@ -179,7 +191,7 @@ def parse(log, length_list, points, sweep_count):
         seen[kind].add(key)
 
     # demand every line
-    due = {"sweep": shape[0], "dc": shape[0] * shape[1], "ac": shape[0] * shape[1], "noise": shape[0] * shape[1]}
+    due = {"sweep": shape[0], **{kind: shape[0] * shape[1] for kind in ("dc", "ac", "noise", "flicker")}}
     for kind, count in due.items():
         if len(seen[kind]) != count:
             raise TableError(f"{len(seen[kind])} {kind} lines where {count} are due")
@@ -213,6 +225,16 @@ def columns(found, length_list, points, temp):
     thermal = 4 * budgets.BOLTZMANN * budgets.kelvin(temp) * np.where(meaningful, flat["gm"], 1.0)
     gamma = np.where(meaningful, white / thermal, np.nan)
 
+    # the 1/f part at its two frequencies: its size at the second, per um, and its slope; a part
+    # under a hundredth of the white noise there is counted as none
+    part_low, part_high = flat["flicker_low"] ** 2 - white, flat["flicker_high"] ** 2 - white
+    counted = meaningful & (part_high > FLICKER_LEAST * white)
+    if np.any(counted & ~(part_low > part_high)):
+        raise TableError(f"a 1/f part that doesn't fall from {FLICKER_HZ[0]:g} Hz to {FLICKER_HZ[1]:g} Hz")
+    flicker = np.where(counted, part_high, 0.0) / WIDTH_UM
+    slope = np.log(np.where(counted, part_low, 10.0) / np.where(counted, part_high, 1.0)) / \
+        math.log(FLICKER_HZ[1] / FLICKER_HZ[0])
+
     # refuse a ratio that no table can hold
     if not np.all(flat["gds"] != 0):
         raise TableError("an output conductance of exactly zero")
@@ -225,6 +247,8 @@ def columns(found, length_list, points, temp):
         "ft_hz": flat["gm"] / (2 * math.pi * flat["cgg"]),
         "cgg_w_f_um": flat["cgg"] / WIDTH_UM,
         "gamma": gamma,
+        "flicker_w_a2_hz_um": np.where(meaningful, flicker, np.nan),
+        "flicker_slope": np.where(counted, slope, np.nan),
         "gm_s": flat["gm"],
         "gm_op_s": flat["gm_op"],
     }
@@ -311,7 +335,7 @@ def _float(word, name, where):
         value = float(word)
     except ValueError:
         raise TableError(f"{where}: {word!r} in {name} is not a number") from None
-    if math.isinf(value) or (math.isnan(value) and name != "gamma"):
+    if math.isinf(value) or (math.isnan(value) and name not in MAY_BE_NAN):
         raise TableError(f"{where}: {word!r} in {name} is not a finite number")
     return value
 

@@ -41,37 +41,44 @@ A whole sign-off run takes minutes. While you work on one part, `signoff run CON
 
 ## Hand sizing
 
-The front end is sized by hand from the kits' own models before its cells are drawn. `python3 -m tubcap.sizing` sweeps gm/ID tables of `nfet_01v8`, `pfet_01v8`, `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice (lengths from the minimum to 4 µm, VGS over the supply, VDS at half of it, at tt, ss and ff and at -40, 27 and 85 °C), measures the bias resistor and the MIM unit at their corners, and prints every budget of the plan at typical and at its own worst of 243 conditions. It then picks the first step of the plan's levers on the current that meets every budget on both kits with 10 % margin on current, noise and settling. `doc/sizing.rst` holds the tables and one gm/ID plot a kit, and is written by `make doc`.
+The front end is sized by hand from the kits' own models before its cells are drawn. `python3 -m tubcap.sizing` sweeps gm/ID tables of `nfet_01v8`, `pfet_01v8`, `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice (lengths from the minimum to 8 µm, VGS over the supply, VDS at half of it, at tt, ss and ff and at -40, 27 and 85 °C, each with its white and 1/f drain noise), measures the bias resistor and the MIM unit at their corners, and prints every budget of the plan at typical and at its own worst of 243 conditions. It then picks the first step of the plan's levers on the current that meets every budget on both kits with 10 % margin on current, noise and settling. `doc/sizing.rst` holds the tables and one gm/ID plot a kit, and `doc/sizing.toml` the chosen devices. Both are written by `make doc`.
+
+Every device is drawn as units of 5 µm, the width of the tables, because the kits' models give a finger of another width a different current per µm. The command runs each chosen device directly in ngspice as its units at its own current, and fails when one misses its table by more than 20 mV in VGS or 5 % in gm/ID. `python3 -m tubcap.sizing.direct` runs the devices of `doc/sizing.toml` the same way.
 
 | Target | What it does |
 |---|---|
 | `make tables` | Sweeps the full gm/ID tables into `build/sizing/tables/` (`python3 -m tubcap.sizing.tables`) |
-| `make sizing` | Sweeps the tables and measures the passives afresh, then prints the budgets |
-| `make doc` | The same, and writes `doc/sizing.rst` with its plots |
+| `make sizing` | Sweeps the tables and measures the passives afresh, prints the budgets and runs the chosen devices directly |
+| `make doc` | The same, and writes `doc/sizing.rst` with its plots and `doc/sizing.toml` |
 
-The command fails on a missing or garbled table and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
+The command fails on a missing or garbled table, on a chosen device that misses its table in the direct run, and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
 
-The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-20 on 8 cores, where the sweep of the tables took 29 s for SKY130 and 6 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
+The budgets count the OTA's 1/f noise through the CDS filter, the output common mode's share of 1 MHz supply ripple with the CMFB on the sinks, three sigma of the OTA's offset in the output stacks, and the supply current with the resistor as ngspice simulates it beside the current with its card. The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-21 on 8 cores, where the sweep of the tables took 47 s for SKY130 and 7 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
 
 | Figure at its worst condition | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| Average supply current | 5.31 µA (ff, 85 °C, 1.98 V, resistors low) | 4.57 µA (ff, 85 °C, 1.32 V, resistors low) | 6 µA |
-| Capacitance noise, OTA and clamps | 0.866 fF (ff, 85 °C, MIM high) | 0.840 fF (ff, 85 °C, MIM high) | 1 fF |
+| Average supply current, resistor's card | 5.315 µA (ff, 85 °C, 1.98 V, resistors low) | 5.18 µA (ff, 85 °C, 1.32 V, resistors low) | 6 µA |
+| The same, resistor as ngspice simulates it | 4.77 µA | 5.18 µA | |
+| Capacitance noise, OTA and clamps | 0.899 fF (ff, 85 °C, 1.62 V, MIM high) | 0.852 fF (ss, 85 °C, 1.08 V, MIM high) | 1 fF |
+| Of which the OTA's 1/f noise after CDS | 0.324 fF | 0.316 fF | |
 | Settling from the clamp edge | 4500 ns | 4500 ns | 5000 ns |
-| Loop gain | 64.7 dB | 39.9 dB | 60 dB (the project's row) |
+| OTA's own rejection of 1 MHz ripple | 57.6 dB | 59.6 dB | 55 dB (the sizing's allocation) |
+| Smallest headroom, with three sigma of the OTA's offset | 84 mV | 70 mV | 50 mV |
+| Loop gain | 63.3 dB | 42.1 dB | 60 dB (the project's row) |
 
-The SG13G2 loop gain is listed as unmet. The `sg13_lv` devices give gm/gds of only 40 to 50, so a folded cascode without gain boosting stays near 65 dB of open-loop gain.
+The SG13G2 loop gain is listed as unmet. The `sg13_lv` nmos devices give gm/gds of only 41 to 61 in the n cascodes and folding sinks, so a folded cascode without gain boosting stays far from 60 dB of loop gain.
 
-Two facts of the kits' models shape these numbers. ngspice applies no temperature coefficient to the body of `res_xhigh_po`, whose value is an expression of node voltages, so the sizing reads the body card's own coefficients instead (listed as `tubcap:kit:sky130_resistor_tc`, since every bench sees the resistor flat). The SKY130 pfet stays in weak inversion up to about 0.95 V of VSG at 1 µm, which puts the SKY130 input pair at 631 µm and needs `VCMI` at 0.3 V rather than 0.5 V.
+Two facts of the kits' models shape these numbers. ngspice applies no temperature coefficient to the body of `res_xhigh_po`, whose value is an expression of node voltages, so the sizing reads the body card's own coefficients instead (listed as `tubcap:kit:sky130_resistor_tc`, since every bench sees the resistor flat). The SKY130 pfet stays in weak inversion up to about 0.95 V of VSG at 1 µm, which puts the SKY130 input pair at 216 units of 5 µm by 0.7 µm a side and needs `VCMI` at 0.3 V rather than 0.5 V.
 
 ### Independent model
 
-`tubcap.model` computes `kT/C` noise, CDS and the charge transfer with both summing nodes from the equations, and shares no code with the benches or the sizing. Its slow tests compare it with ngspice on each kit's own devices. The following comparisons were run with `python3 -m pytest -m slow tests/test_model.py` on 2026-12-20.
+`tubcap.model` computes `kT/C` noise, CDS and the charge transfer with both summing nodes from the equations, and shares no code with the benches or the sizing. Its slow tests compare it with ngspice on each kit's own devices. The first two comparisons were run with `python3 -m pytest -m slow tests/test_model.py` on 2026-12-20, and the third on 2026-12-21. The 1/f comparison takes a SKY130 nfet of four 5 µm by 4 µm units at 28 µA and an SG13G2 pmos of six 5 µm by 0.5 µm units at 6.94 µA.
 
 | Comparison | SKY130 | SG13G2 | Bound |
 |---|---|---|---|
 | `kT/C` of a kit nfet switch on a 1 pF kit MIM, ngspice over model (variance) | 0.822 | 1.030 | within 20 % |
 | Charge transfer at 2 pF and 12 pF with one unit of residue, `Vout` | within 0.02 % | within 0.02 % | within 20 % |
+| White and 1/f drain noise of a sized device through a 330 kHz pole and the CDS filter, ngspice over model (variance) | 0.994 | 1.001 | within 20 % |
 
 ## Layout primitives
 
