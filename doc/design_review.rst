@@ -372,7 +372,8 @@ each finding's term is counted in both.
        0.852 fF, of which 0.32 fF is 1/f.
      - The independent model carries the same term, and a slow test holds
        it against one ``.noise`` run of a sized device on each kit within
-       20 % (ratios 1.001 on SG13G2 and 0.994 on SKY130). The sizing's
+       20 % (ratios 1.001 on SG13G2 and 0.994 on SKY130 in the slow run of
+       ``tests/test_model.py`` on 2026-12-21). The sizing's
        integral agrees with the model's within 0.1 %, and the tables' 1/f
        columns are worked by hand in their tests. The noise bench must
        filter the spectrum the same way (pending row
@@ -418,10 +419,11 @@ each finding's term is counted in both.
        The 24.02 µm by 2 µm p cascode disagreed too.
      - Costs margin
      - The tables are swept at 5 µm, and the kits' models give a finger of
-       another width a different current per µm. An ``sg13_lv_pmos`` finger
-       of 0.5 µm length at 0.4 V carries 0.40 µA/µm at 5 µm, 0.20 µA/µm at
-       20 µm and 0.040 µA/µm at 26.37 µm, and a SKY130 pfet of 1 µm carries
-       2.9 times more per µm at 1 µm than at 5 µm. Every device is now drawn
+       another width a different current per µm. In ngspice runs of
+       2026-12-21 at tt and 27 °C, an ``sg13_lv_pmos`` finger of 0.5 µm
+       length at 0.4 V carried 0.40 µA/µm at 5 µm, 0.20 µA/µm at 20 µm and
+       0.040 µA/µm at 26.37 µm, and a SKY130 pfet of 1 µm length at 0.9 V
+       carried 2.9 times more per µm at 1 µm than at 5 µm. Every device is now drawn
        as units of 5 µm in parallel. The pair takes an even number a side,
        rounded up, and its current is sized again for the drawn width. A
        pair drawn so keeps the table's headroom and settling, and the
@@ -431,5 +433,6 @@ each finding's term is counted in both.
        own length, units and current and fails on a miss of more than 20 mV
        in VGS or 5 % in gm/ID. All twelve devices of the run of 2026-12-21
        came within 0.5 mV and 0.3 %. A slow test runs the devices of
-       ``doc/sizing.toml`` the same way, and another shows one 25 µm finger
-       84 mV away from five 5 µm units.
+       ``doc/sizing.toml`` the same way, and another put one 25 µm finger
+       84 mV away from five 5 µm units at 6.94 µA (slow run of
+       ``tests/test_direct.py`` on 2026-12-21).

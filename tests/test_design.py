@@ -466,3 +466,53 @@ def test_simulated_resistor_current_by_hand():
           f"{ratio:.4f} of the card's")
     assert ratio == pytest.approx(1 - 2.5e-3 * 58)
     assert record["settle_simulated"] > record["settle"]
+
+
+@pytest.mark.parametrize("order", [[2.0, 12.0], [12.0, 2.0]])
+def test_rejection_ends_in_both_orders(order):
+    # the OTA's own rejection is the lower of the two ends and the common mode the larger, whichever comes first
+    chip = front("sg13g2")
+    chip.front = dict(chip.front, cx_pf=order)
+    sizing = chip.size(Levers(reference_bias=True))
+    terms = chip.evaluate(TYPICAL, sizing)["psrr"]
+    ends = terms["ends"]
+    print(", ".join(f"{cx:g} pF: {end['own_db']:.3f} dB, {end['common'] * 1e6:.2f} uV" for cx, end in ends.items()))
+    assert list(ends) == order
+    assert ends[2.0]["own_db"] != ends[12.0]["own_db"]
+    assert terms["own_db"] == min(end["own_db"] for end in ends.values())
+    assert terms["common"] == max(end["common"] for end in ends.values())
+    assert terms["common_allowed"] == min(end["common_allowed"] for end in ends.values())
+
+
+def test_missing_flicker_stops_the_sizing():
+    class Silent(StandInTable):
+        def _columns(self, length, vgs):
+            columns = super()._columns(length, vgs)
+            columns["flicker_w_a2_hz_um"] = columns["flicker_w_a2_hz_um"] * math.nan
+            return columns
+
+    chip = Front("sky130", tables=lambda kind, process, temp: Silent(process, temp), passives=stand_in_passives())
+    with pytest.raises(design.SizingError, match="no 1/f noise"):
+        chip.evaluate(TYPICAL, chip.size(Levers(reference_bias=True)))
+
+
+@pytest.mark.parametrize("verdicts, held", [(["pass", "pass"], True), (["pass", "miss"], False),
+                                            (["miss", "pass"], False), (["pass", "error"], False)])
+def test_sizing_fails_on_a_device_miss(monkeypatch, verdicts, held):
+    # the command's direct check holds only when every device passes, wherever the miss stands
+    from tubcap.sizing import __main__ as command
+    from tubcap.sizing import direct
+    chip = front()
+    steps = report.study(chip)
+    study = {"front": chip, "steps": steps, "chosen": steps[-1]}
+
+    def fake_run(devices, jobs=None):
+        work = [(kit, role, device) for kit, roles in devices.items() for role, device in roles.items()][:len(verdicts)]
+        return [{"kit": kit, "role": role, "device": device, "direct": {"vgs": device["vgs"], "gm_id": device["gm_id"]},
+                 "error": "no run" if verdict == "error" else None, "misses": ["off"] if verdict == "miss" else []}
+                for (kit, role, device), verdict in zip(work, verdicts)]
+
+    monkeypatch.setattr(direct, "run", fake_run)
+    results, found = command.check_devices({"sky130": study})
+    print(f"verdicts {verdicts}: held {found}")
+    assert found is held and len(results) == len(verdicts)

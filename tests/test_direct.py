@@ -268,6 +268,16 @@ def test_load_wrong_value(tmp_path, old, new, message):
         direct.load(write_devices(tmp_path, DEVICE.replace(old, new)))
 
 
+def test_text_reads_back(tmp_path):
+    # the sizing writes the devices file with text(), and load() must read it back unchanged
+    devices = direct.load(write_devices(tmp_path, DEVICE))
+    path = tmp_path / "written.toml"
+    path.write_text(direct.text(devices, ["a header line"]))
+    print(path.read_text())
+    assert path.read_text().startswith("# a header line\n")
+    assert direct.load(path) == devices
+
+
 def test_load_missing_file(tmp_path):
     with pytest.raises(direct.DirectError, match="no devices file"):
         direct.load(tmp_path / "sizing.toml")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import ROOT, kits
 from . import direct, passives, report, tables
-from .design import TYPICAL, Front, SizingError
+from .design import Front, SizingError
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -75,24 +75,9 @@ def show(kit_name, study, index, listed):
     return unlisted
 
 
-def devices(study):
-    """The chosen step's devices as the devices file holds them, with their table figures at typical."""
-    front, chosen = study["front"], study["chosen"]
-    typical = next(record for record in chosen["records"] if record["condition"] == TYPICAL)
-    found = {}
-    for role, device in chosen["sizing"].devices.items():
-        point = typical["point"][role]
-        found[role] = {
-            "kind": device.kind, "model": front.kit.device(device.kind)["model"], "l": device.length,
-            "w": device.unit_width, "units": device.units, "current_ua": round(device.current * 1e6, 4),
-            "vgs": round(point["vgs_v"], 4), "gm_id": round(point["gm_id_per_v"], 3),
-        }
-    return found
-
-
 def check_devices(studies, jobs=None):
     """Run every chosen device directly in ngspice; return the results and whether each held its table."""
-    chosen = {name: devices(study) for name, study in studies.items()}
+    chosen = {name: direct.chosen(study) for name, study in studies.items()}
     print(f"\nrunning the {sum(len(roles) for roles in chosen.values())} chosen devices directly in ngspice", flush=True)
     results = direct.run(chosen, jobs=jobs)
     print()

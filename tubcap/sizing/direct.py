@@ -13,6 +13,7 @@ import numpy as np
 
 from .. import ROOT, bench, kits, netlist
 from . import tables
+from .design import TYPICAL
 
 COMMAND = "python3 -m tubcap.sizing.direct"
 DEVICES = ROOT / "doc" / "sizing.toml"
@@ -86,16 +87,6 @@ def render(kit, device, process="tt", temp=27):
     )
 
 
-def _numbers(words, line):
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise DirectError(f"not a number in {line.strip()!r}") from None
-    if not all(math.isfinite(value) for value in values):
-        raise DirectError(f"not a finite number in {line.strip()!r}")
-    return values
-
-
 def parse(log, count):
     """VGS, ID and gm of every point that a run printed; a line missing, repeated or garbled fails."""
     printed = None
@@ -112,7 +103,7 @@ def parse(log, count):
                 raise DirectError(f"{len(words) - 1} fields where 1 is due in {line.strip()!r}")
             if printed is not None:
                 raise DirectError(f"a second count of points in {line.strip()!r}")
-            (printed,) = _numbers(words[1:], line)
+            (printed,) = tables.numbers(words[1:], line, DirectError)
             if printed != count:
                 raise DirectError(f"the sweep has {printed:g} points where {count} are due")
             continue
@@ -120,7 +111,7 @@ def parse(log, count):
         # place each point by its index
         if len(words) != 5:
             raise DirectError(f"{len(words) - 1} fields where 4 are due in {line.strip()!r}")
-        index, vgs, current, gm = _numbers(words[1:], line)
+        index, vgs, current, gm = tables.numbers(words[1:], line, DirectError)
         if index != int(index) or not 0 <= index < count:
             raise DirectError(f"point {index:g} is outside the {count} points of the sweep in {line.strip()!r}")
         index = int(index)
@@ -201,6 +192,32 @@ def compare(direct, expected, vgs_tolerance=VGS_TOLERANCE, gm_id_tolerance=GM_ID
         misses.append(f"gm/ID {direct['gm_id']:.3f} /V against {expected['gm_id']:.3f} /V, {share * 100:+.1f} % apart "
                       f"where {gm_id_tolerance * 100:g} % are allowed")
     return misses
+
+
+def chosen(study):
+    """A sizing study's chosen devices as the devices file holds them, with their table figures at typical."""
+    front, step = study["front"], study["chosen"]
+    typical = next(record for record in step["records"] if record["condition"] == TYPICAL)
+    found = {}
+    for role, device in step["sizing"].devices.items():
+        point = typical["point"][role]
+        found[role] = {
+            "kind": device.kind, "model": front.kit.device(device.kind)["model"], "l": device.length,
+            "w": device.unit_width, "units": device.units, "current_ua": round(device.current * 1e6, 4),
+            "vgs": round(point["vgs_v"], 4), "gm_id": round(point["gm_id_per_v"], 3),
+        }
+    return found
+
+
+def text(devices, header):
+    """The devices file for {kit: {role: device}}, under the comment lines of header."""
+    lines = [f"# {line}" for line in header]
+    for kit_name, roles in devices.items():
+        for role, device in roles.items():
+            lines += ["", f"[{kit_name}.{role}]"]
+            lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value!r}"
+                      for key, value in device.items()]
+    return "\n".join(lines) + "\n"
 
 
 def load(path=DEVICES):

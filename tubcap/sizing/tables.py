@@ -125,13 +125,15 @@ def render(kit, device, process, temp, length_list, step=0.025):
     )
 
 
-def _numbers(words, line):
+def numbers(words, line, error=None):
+    """The words of a printed line as finite floats; anything else raises error, TableError unless given."""
+    error = error or TableError
     try:
         values = [float(word) for word in words]
     except ValueError:
-        raise TableError(f"not a number in {line.strip()!r}") from None
+        raise error(f"not a number in {line.strip()!r}") from None
     if not all(math.isfinite(value) for value in values):
-        raise TableError(f"not a finite number in {line.strip()!r}")
+        raise error(f"not a finite number in {line.strip()!r}")
     return values
 
 
@@ -151,7 +153,7 @@ def parse(log, length_list, points, sweep_count):
         if words[1] not in lengths_text:
             raise TableError(f"a length of {words[1]} um that wasn't swept in {line.strip()!r}")
         row = lengths_text.index(words[1])
-        values = _numbers(words[2:], line)
+        values = numbers(words[2:], line)
 
         # check the size of the nested sweep
         if kind == "sweep":
@@ -232,8 +234,8 @@ def columns(found, length_list, points, temp):
     if np.any(counted & ~(part_low > part_high)):
         raise TableError(f"a 1/f part that doesn't fall from {FLICKER_HZ[0]:g} Hz to {FLICKER_HZ[1]:g} Hz")
     flicker = np.where(counted, part_high, 0.0) / WIDTH_UM
-    slope = np.log(np.where(counted, part_low, 10.0) / np.where(counted, part_high, 1.0)) / \
-        math.log(FLICKER_HZ[1] / FLICKER_HZ[0])
+    slope = np.full(part_high.shape, np.nan)
+    slope[counted] = np.log(part_low[counted] / part_high[counted]) / math.log(FLICKER_HZ[1] / FLICKER_HZ[0])
 
     # refuse a ratio that no table can hold
     if not np.all(flat["gds"] != 0):
@@ -248,7 +250,7 @@ def columns(found, length_list, points, temp):
         "cgg_w_f_um": flat["cgg"] / WIDTH_UM,
         "gamma": gamma,
         "flicker_w_a2_hz_um": np.where(meaningful, flicker, np.nan),
-        "flicker_slope": np.where(counted, slope, np.nan),
+        "flicker_slope": slope,
         "gm_s": flat["gm"],
         "gm_op_s": flat["gm_op"],
     }

@@ -53,7 +53,7 @@ Every device is drawn as units of 5 µm, the width of the tables, because the ki
 
 The command fails on a missing or garbled table, on a chosen device that misses its table in the direct run, and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
 
-The budgets count the OTA's 1/f noise through the CDS filter, the output common mode's share of 1 MHz supply ripple with the CMFB on the sinks, three sigma of the OTA's offset in the output stacks, and the supply current with the resistor as ngspice simulates it beside the current with its card. The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-21 on 8 cores, where the sweep of the tables took 47 s for SKY130 and 7 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
+The budgets count the OTA's 1/f noise through the CDS filter, the output common mode's share of 1 MHz supply ripple with the CMFB on the sinks, three sigma of the OTA's offset in the output stacks, and the supply current with the resistor as ngspice simulates it beside the current with its card. The figures below come from `python3 -m tubcap.sizing --sweep --doc`, run on 2026-12-21 on 8 cores, where the sweep of the tables took 51 s for SKY130 and 9 s for SG13G2. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
 
 | Figure at its worst condition | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
