@@ -30,17 +30,25 @@ $(ENVIRONMENT): pyproject.toml
 
 venv: $(ENVIRONMENT)
 
+# The sign-offs come first, because a test reads the OTA's figures from their runs. Every step
+# runs even after a failure, so that one run shows all failures, and any failure fails the target.
 test: all
-	$(PYTHON) -m pytest
-	$(MAKE) guards
-	$(MAKE) klayout-lvs
-	$(PYTHON) -m tubcap.sizing --sweep $(addprefix --kit ,$(KITS))
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
 		signoff run -v $$config || status=1; \
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+	done; \
+	echo "pytest -n auto"; \
+	start=$$(date +%s); \
+	$(PYTHON) -m pytest -n auto || status=1; \
+	echo "pytest took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) guards || status=1; \
+	$(MAKE) klayout-lvs || status=1; \
+	echo "python3 -m tubcap.sizing --sweep"; \
+	$(PYTHON) -m tubcap.sizing --sweep $(addprefix --kit ,$(KITS)) || status=1; \
+	exit $$status
 
 # Guard rings and shields in the GDS against each cell's declaration
 guards: $(ENVIRONMENT)
@@ -52,7 +60,7 @@ guards: $(ENVIRONMENT)
 klayout-lvs: $(ENVIRONMENT)
 	$(PYTHON) -m tubcap.lvs --kit sg13g2
 
-# The comparator and OTA benches at the crossings of the specification's ranges, on the extracted
+# The comparator, OTA and bias benches at the crossings of the specification's ranges, on the extracted
 # netlists, outside CI; writes the comparator's crossings table of the README
 crossings: all
 	@mkdir -p build/crossings; status=0; \
@@ -61,6 +69,8 @@ crossings: all
 		cat build/crossings/$$kit.txt; \
 		signoff sim signoff/crossings_$$kit.toml ota > build/crossings/$${kit}_ota.txt 2>&1 || status=1; \
 		cat build/crossings/$${kit}_ota.txt; \
+		signoff sim signoff/crossings_$$kit.toml bias > build/crossings/$${kit}_bias.txt 2>&1 || status=1; \
+		cat build/crossings/$${kit}_bias.txt; \
 	done; \
 	$(PYTHON) -m tubcap.crossings $(foreach kit,$(KITS),--run $(kit) build/crossings/$(kit).txt) || status=1; \
 	exit $$status

@@ -6,10 +6,16 @@
 VDD vdd vrip {vdd}
 VRIP vrip 0 dc 0 sin(0 0 1meg)
 
-* references and the OTA's reference current
+* references, and the OTA's reference current from the bias generator on a supply of its own with
+* the same ripple, so that i(vdd) stays the OTA's
 VCMI vcmi 0 0.3
 VCMO vcmo 0 {vdd/2}
-IBIAS 0 ibias 0.1u
+VREF vref 0 {{ vref }}
+VDDB vddb vrip {vdd}
+XBIAS vref iref icmp vcmib vcmob vddb 0 bias_generator
+VIBIAS iref ibias 0
+VICMP icmp half 0
+EHALF half 0 vdd 0 0.5
 
 * mode and refresh inputs: full bias, the CMFB's refresh until 4.5 us, the front end's reset until
 * 5 us and the clamps until 10 us
@@ -93,6 +99,8 @@ let summing_cm_mv = 0
 let step_mv = 0
 let step_tau_ns = 0
 let settle_ns = 0
+let settle_clamp_ns = 0
+let ibias_ua = 0
 let idd_full_ua = 0
 let idd_quarter_ua = 0
 let idd_standby_ua = 0
@@ -118,10 +126,12 @@ let moved = 0
 let worst = 0
 let band = 0
 
-* read the supply
+* read the supply and the reference current
 op
 let supply = v(vdd)
 let vcmo_dc = v(vcmo)
+let ibias_ua = 1e6 * i(vibias)
+print ibias_ua
 destroy all
 
 * check the operating point after reset opens, then step one unit at Cx = 12 pF
@@ -141,7 +151,8 @@ meas tran t_settled when error=1e-3 fall=last
 let step_mv = 1000 * (final - start)
 let step_tau_ns = 1e9 * (t_thirtieth - t_third) / log(10)
 let settle_ns = 1e9 * (t_settled - 10.1u)
-print release_cm_mv summing_cm_mv op_ok step_mv step_tau_ns settle_ns
+let settle_clamp_ns = 1e9 * (t_settled - 10u)
+print release_cm_mv summing_cm_mv op_ok step_mv step_tau_ns settle_ns settle_clamp_ns
 destroy all
 
 * output common-mode ripple with 20 mV of 1 MHz on VDD, at Cx = 12 pF and 2 pF, as the amplitude of

@@ -7,8 +7,9 @@ amplifier, the CDS clamps and the sample-and-hold to the comparator, whose
 decision steps the code. Most of the findings below concern that chain, its
 timing and the budgets that size it.
 
-The plan has had three reviews: the design review of the architecture, a
-second review of the plan, and a review of the plan's changes. For each
+The plan has had five reviews: the design review of the architecture, a
+second review of the plan, a review of the plan's changes, a review of the
+OTA, bias and bank plan, and a review of the OTA's mode changes. For each
 finding, this page gives the fix that the project carries and the test or run
 that covers it. Where that test
 does not exist yet, the row names the step of the plan's order of work that
@@ -436,3 +437,65 @@ each finding's term is counted in both.
        ``doc/sizing.toml`` the same way, and another put one 25 µm finger
        84 mV away from five 5 µm units at 6.94 µA (slow run of
        ``tests/test_direct.py`` on 2026-12-21).
+
+Findings of the review of the OTA's mode changes
+------------------------------------------------
+
+The review took the drawn OTA's figures from its sign-off runs of 2026-12-21.
+The rows below give what the project has built against each finding so far.
+V2 and V5 are answered with the bias generator, and V1, V3 and V4 are open,
+each as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The extracted SG13G2 OTA carries 2.65 mV to 2.99 mV of output
+       common mode for 20 mV of 1 MHz on ``VDD``, 34 dB to 37 dB in the
+       reading from that path alone.
+     - Blocker
+     - Open. The ``ota`` bench must give each ripple path's share before
+       the lever is chosen.
+     - ``tubcap:ota:cm_ripple``
+   * - V2
+     - With the card's coefficient of ``res_xhigh_po`` the bias at the
+       slow, cold crossing is 14 % low, and the SKY130 OTA needs about
+       5.3 µs to settle.
+     - Blocker
+     - The bias is referred to ``res_high_po`` on SKY130 and to ``rppd`` on
+       SG13G2, whose coefficients ngspice applies. The SKY130 current is
+       about 4 % stronger at -40 °C than at 85 °C, and the SG13G2 current
+       about 1 % (schematic runs of 2026-12-21 at tt). The ``ota`` bench
+       takes its reference from the extracted bias generator, and the slow,
+       cold crossing at the low supply is a corner of the SKY130
+       configuration with the row ``ota_settle`` (4500 ns from the clamp
+       edge) on both kits.
+     - The ``bias`` bench at every corner, the ``ota`` bench at the new
+       corner, and the slow test of the current's temperature coefficient
+       against the resistor's card in ``tests/test_bias.py``.
+   * - V3
+     - The release step at the longest delays leaves 0.19 % to 0.25 % of
+       span at the clamp edge with the clamped load.
+     - Serious
+     - Open, with the phase generator's delays.
+     - ``tubcap:cell:phase_generator``
+   * - V4
+     - Held gate lines start at zero after power-up, and their diodes
+       can't restore them in 0.5 µs.
+     - Serious
+     - Open, with the OTA's mode changes.
+     - ``tubcap:ota:bias_settle``
+   * - V5
+     - The sign-offs and pytest took the CI budget before the front end's
+       checks started.
+     - Serious
+     - pytest runs on every core, the slow test against the hand sizing
+       reads the sign-off's own run, and the README keeps each bench's cost
+       in core-seconds per corner and per sample.
+     - CI's own timing, printed per sign-off and for pytest.

@@ -1,12 +1,14 @@
 """The OTA bench against the hand sizing"""
 
 import math
+import shutil
 
 import pytest
 
-from tubcap import bench, netlist
+from tubcap import ROOT, bench
 from tubcap.sizing import against
 
+CASES = ROOT / "tests" / "cases" / "against"
 HAND = {"gm_us": 100.0, "beta": 0.05, "cleff_pf": 4.0, "tau_ns": 800.0, "idd_full_ua": 20.0, "idd_quarter_ua": 5.0}
 
 
@@ -82,13 +84,77 @@ def test_hand_time_constant_by_hand():
     assert expected["tau_ns"] == pytest.approx(cleff * 1e-12 / (beta * expected["gm_us"] * 1e-6) * 1e9, rel=1e-9)
 
 
+# Figures from a sign-off run
+
+def copied_run(tmp_path):
+    """A copy of the case's sign-off run, to change."""
+    folder = tmp_path / "cap_afe_sg13g2"
+    shutil.copytree(CASES / "cap_afe_sg13g2", folder)
+    return folder
+
+
+def test_signoff_figures_read():
+    figures = against.signoff_figures(CASES / "cap_afe_sg13g2")
+    print(f"read from the case: {figures}")
+    assert figures == {"unity_loop_gain_khz": 336.9601, "step_tau_ns": 480.66844668, "idd_full_ua": 31.870201506,
+                       "idd_quarter_ua": 9.164530977}
+
+
+def test_signoff_report_missing_fails(tmp_path):
+    folder = copied_run(tmp_path)
+    (folder / "report.json").unlink()
+    with pytest.raises(against.AgainstError, match="no sign-off report") as error:
+        against.signoff_figures(folder)
+    print(error.value)
+
+
+@pytest.mark.parametrize("text", ['{"name": "cap_afe_sg13g2", "checks": {"spec": ', "", "\xff\xfe", "[]",
+                                  '{"name": "cap_afe_sky130", "checks": {"spec": {}}}',
+                                  '{"name": "cap_afe_sg13g2", "checks": {"drc": {}}}',
+                                  '{"name": "cap_afe_sg13g2", "checks": {"spec": {}}, "not_run": ["spec"]}'],
+                         ids=["cut_short", "empty", "not_text", "list", "other_configuration", "no_spec", "spec_not_run"])
+def test_signoff_report_garbled_fails(tmp_path, text):
+    folder = copied_run(tmp_path)
+    (folder / "report.json").write_bytes(text.encode("latin-1"))
+    with pytest.raises(against.AgainstError) as error:
+        against.signoff_figures(folder)
+    print(error.value)
+
+
+@pytest.mark.parametrize("figure", against.FIGURES)
+def test_signoff_figure_missing_fails(tmp_path, figure):
+    folder = copied_run(tmp_path)
+    log = folder / "spec" / "ota" / "typical" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith(f"{figure} ")))
+    with pytest.raises(against.AgainstError, match=f"gives no {figure}") as error:
+        against.signoff_figures(folder)
+    print(error.value)
+
+
+@pytest.mark.parametrize("line", ["step_tau_ns = x", "Error: measure  unity_loop_gain_khz  when(WHEN) : out of interval"])
+def test_signoff_log_garbled_fails(tmp_path, line):
+    folder = copied_run(tmp_path)
+    log = folder / "spec" / "ota" / "typical" / "run.log"
+    log.write_text(log.read_text() + line + "\n")
+    with pytest.raises(against.AgainstError) as error:
+        against.signoff_figures(folder)
+    print(error.value)
+
+
+def test_signoff_figures_at_other_corner_only_fail(tmp_path):
+    folder = copied_run(tmp_path)
+    (folder / "spec" / "ota" / "typical").rename(folder / "spec" / "ota" / "slow_hot")
+    with pytest.raises(against.AgainstError, match="no log of ota at typical, only at slow_hot") as error:
+        against.signoff_figures(folder)
+    print(error.value)
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_bench_at_typical_against_hand_sizing(tmp_path, kit_name):
-    print(f"running the ota bench at typical on the {kit_name} schematic")
-    cell = netlist.write(netlist.render_cell("folded_cascode_ota", kit_name), tmp_path / "folded_cascode_ota.spice")
-    figures = bench.standalone("ota", kit_name, cell, folder=tmp_path / "run", minutes=10,
-                               may_fail=("unity_hz", "unity_deg", "cm_unity_hz", "cm_unity_deg"))
+def test_bench_at_typical_against_hand_sizing(kit_name):
+    folder = against.SIGNOFF / f"cap_afe_{kit_name}"
+    print(f"reading the ota bench at typical from the sign-off run in {folder.relative_to(ROOT)}")
+    figures = against.signoff_figures(folder)
     rows = against.compare(figures, against.hand(kit_name))
     for name, bench_value, sized, share, ok in rows:
         print(f"{kit_name} {name}: bench {bench_value:.4g}, hand {sized:.4g}, {share * 100:+.1f} %, {'pass' if ok else 'FAIL'}")

@@ -386,6 +386,28 @@ def test_via_on_mim_plate_joins_plate_only(on_plate, tmp_path):
     assert joined == (not on_plate)
 
 
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("marked", [True, False])
+def test_resistor_body_parts_its_ends(kit_name, marked, tmp_path):
+    print(f"{kit_name}: a poly strip between metal 1 pads A and B, {'with' if marked else 'without'} the resistor marker over it")
+    sketch = Sketch(kit_name)
+    stack = sketch.kit["check"]["stack"]
+    top = stack.index("m1")
+    sketch.add("poly", box(0.0, 0.0, 0.4, 10.0))
+    if marked:
+        sketch.add("resistor", box(0.0, 1.0, 0.4, 9.0))
+    for y, net in ((0.2, "A"), (9.8, "B")):
+        for cut in [sketch.kit["check"]["contact"]] + stack[1:top:2]:
+            sketch.add(cut, box(0.12, y - 0.08, 0.28, y + 0.08))
+        for conductor in stack[0:top + 1:2]:
+            sketch.add(conductor, box(0.0, y - 0.2, 0.4, y + 0.2))
+        sketch.label("m1", net, 0.2, y)
+    drawing = Drawing(sketch.write(tmp_path / "resistor.gds"), sketch.kit, "synthetic")
+    print(drawing.labels)
+    assert drawing.labelled("A") and drawing.labelled("B")
+    assert (drawing.labelled("A") == drawing.labelled("B")) == (not marked)
+
+
 @pytest.mark.parametrize("spare", [-10.0, 40.0])
 def test_shield_lone_label_either_side(spare, tmp_path):
     print(f"a second, lone VSS piece at x = {spare} must not hide the shield's own net")

@@ -102,6 +102,14 @@ def test_garbled_cell(tmp_path, garble, reason):
         run(tmp_path, path, corner=None)
 
 
+def test_default_folder_of_each_worker(monkeypatch):
+    monkeypatch.setenv("PYTEST_XDIST_WORKER", "gw3")
+    print(f"default run folder on worker gw3: {bench.run_folder('comparator-sky130-tt')}")
+    assert bench.run_folder("comparator-sky130-tt") == bench.RUNS / "comparator-sky130-tt-gw3"
+    monkeypatch.delenv("PYTEST_XDIST_WORKER")
+    assert bench.run_folder("comparator-sky130-tt") == bench.RUNS / "comparator-sky130-tt"
+
+
 @pytest.mark.slow
 def test_sky130_schematic(tmp_path):
     cell = netlist.write(netlist.render_cell("strongarm_comparator", "sky130"), tmp_path / "strongarm_comparator.sp")

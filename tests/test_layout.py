@@ -601,3 +601,57 @@ def test_ota_layout(tmp_path, kit_name):
               for shape in top.shapes(layout.layer(*index)).each() if shape.is_text()}
     print(f"labels on metal 3: {sorted(labels)}")
     assert set(module.PORTS) <= labels
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_bias_generator_layout(tmp_path, kit_name):
+    import klayout.db as klayout
+    from tubcap import build
+    from tubcap.checks import check_cell
+    from tubcap.layout import resistor
+
+    print(f"drawing the bias generator for {kit_name}")
+    kit = kits.load(kit_name)
+    module = build.recipe("bias_generator")
+    guards = ROOT / "cells" / "bias_generator" / "guards.toml"
+    path = module.build(kit_name, tmp_path / "magic", guards=guards)
+    schematic = netlist.write(netlist.render_cell("bias_generator", kit_name), tmp_path / "bias_generator.spice")
+    layout = klayout.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(pair):
+        return klayout.Region(top.begin_shapes_rec(layout.layer(*pair)))
+
+    # every transistor, every dummy and every resistor segment is drawn once
+    cards = netlist.transistors(schematic.read_text(), kit_name)
+    segments = resistor.cards(schematic.read_text(), kit)
+    gates = (region(kit["gds"]["poly"]) & region(kit["gds"]["diffusion"])).merged().count()
+    bodies = region(kit["gds"]["resistor"]).merged().count()
+    extra = module.dummies(kit_name, guards)
+    print(f"{gates} gates drawn for {len(cards)} devices and {len(extra)} dummies, {bodies} resistor bodies for {len(segments)} segments")
+    assert gates == len(cards) + len(extra)
+    assert bodies == len(segments)
+
+    # the layers that Magic leaves out cover exactly the bodies of the models that the kit lists them for
+    wanted = {}
+    for card in segments:
+        for pair in kit["resistor"].get("add_layers", {}).get(kit.device(card.device)["model"], []):
+            wanted[tuple(pair)] = wanted.get(tuple(pair), 0) + 1
+    assert bool(wanted) == bool(kit["resistor"].get("add_layers"))
+    for pair, count in wanted.items():
+        covered = region(kit["gds"]["resistor"]).merged().interacting(region(pair)).count()
+        print(f"{covered} bodies under {pair}, {count} wanted")
+        assert covered == count
+
+    # the rings hold what the declaration says
+    report = check_cell(kit, "bias_generator", path, schematic, guards)
+    for line in report.lines():
+        print(line)
+    assert report.passed
+
+    labels = {shape.text.string for index in kit["gds"]["labels"]["m3"]
+              for shape in top.shapes(layout.layer(*index)).each() if shape.is_text()}
+    print(f"labels on metal 3: {sorted(labels)}")
+    assert set(module.PORTS) <= labels

@@ -36,6 +36,36 @@ def test_diode_gets_area_and_perimeter():
     assert "DD1 VSS sig dantenna w=0.45u l=0.45u a=0.2025p p=1.8u" in lines
 
 
+RESISTORS = """* a divider of two rhigh segments and a bias resistor of rppd
+.subckt resistors top mid VSS
+XRD_1 top mid VSS rhigh w=0.5u l=50u b=0
+XRD_2 mid VSS VSS rhigh w=0.5u l=50u b=0
+XRB top VSS VSS rppd w=0.5u l=50u b=0
+.ends resistors
+"""
+
+
+def test_resistor_cards_keep_their_body():
+    lines = deck(RESISTORS)
+    assert "RRD_1 top mid VSS rhigh w=0.5u l=50u b=0" in lines
+    assert "RRD_2 mid VSS VSS rhigh w=0.5u l=50u b=0" in lines
+    assert "RRB top VSS VSS rppd w=0.5u l=50u b=0" in lines
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("XRD_1 top mid VSS rhigh", "XRD_1 top mid rhigh", "two ends and its body, not 2 nets"),
+    ("XRD_1 top mid VSS rhigh", "XRD_1 top mid VSS x rhigh", "two ends and its body, not 4 nets"),
+    ("rhigh w=0.5u l=50u b=0\nXRD_2", "rhigh w=0.5u b=0\nXRD_2", "needs one l="),
+    ("XRB top VSS VSS rppd w=0.5u", "XRB top VSS VSS rppd w=0.5q", "can't read w=0.5q"),
+    ("XRB top VSS VSS rppd w=0.5u", "XRB top VSS VSS rppd w=0u", "w must be more than 0"),
+], ids=["no body", "a net too many", "no length", "garbled width", "zero width"])
+def test_garbled_resistor_card_refused(old, new, words):
+    assert RESISTORS.count(old) == 1
+    print(f"writing a resistor card changed from {old!r} to {new!r}, which must be refused")
+    with pytest.raises(lvs.LvsError, match=words):
+        deck(RESISTORS.replace(old, new))
+
+
 def test_drawn_dummies_go_into_the_cell():
     extra = [Device("DUMMY_LEFT", "nmos", 4.0, 1.0, "VSS", "VSS", "VSS", "VSS"),
              Device("DUMMY_LEFT", "pmos", 2.0, 2.0, "VDD", "VDD", "VDD", "VDD")]

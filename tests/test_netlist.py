@@ -147,10 +147,10 @@ def test_sizes_refuse_a_devices_file_without_the_kit(tmp_path, monkeypatch):
         netlist.sizes("cell", kit)
 
 
-def test_the_ota_takes_the_hand_sizing_devices():
+def test_the_ota_takes_its_devices_file():
     kit = kits.load("sg13g2")
     found = netlist.sizes("folded_cascode_ota", kit)
-    chosen = netlist.tomllib.loads((ROOT / "doc" / "sizing.toml").read_text())["sg13g2"]
+    chosen = netlist.tomllib.loads((ROOT / "cells" / "folded_cascode_ota" / "devices.toml").read_text())["sg13g2"]
     for role in ("pair", "tail", "sink", "ncascode", "pcascode", "top"):
         print(f"{role}: {found[role]}")
         assert found[role] == {"w": chosen[role]["w"], "l": chosen[role]["l"], "m": chosen[role]["units"]}

@@ -313,22 +313,23 @@ def test_body_card_missing(monkeypatch):
 
 @pytest.mark.slow
 def test_body_card_by_hand(tmp_path):
-    # tc1 = -1.47e-3 - 5e-7 rs with rs 2000 ohm at typical, tc2 = 2.7e-6, tnom = 25, so R(85) / R(27) by hand
+    # res_high_po's body: tc1 = 0.514e-3, tc2 = 1.22e-6, tnom = 30, so R(85) / R(27) by hand
     kit = kits.load("sky130")
     ratios = passives.body_ratios(kit, "typ", tmp_path)
-    tc1, tc2 = -1.47e-3 - 5e-7 * 2000, 2.7e-6
-    expected = (1 + tc1 * 60 + tc2 * 60**2) / (1 + tc1 * 2 + tc2 * 2**2)
+    tc1, tc2 = 0.514e-3, 1.22e-6
+    expected = (1 + tc1 * 55 + tc2 * 55**2) / (1 - tc1 * 3 + tc2 * 3**2)
     print(f"body card at 85 C: {ratios[85]:.5f} against {expected:.5f} by hand")
     assert ratios[85] == pytest.approx(expected, rel=1e-4)
 
 
 @pytest.mark.slow
-def test_flat_simulation_kept(measured):
+def test_simulation_follows_the_card(measured):
+    # ngspice applies res_high_po's body card, so the simulated coefficient is the card's
     result, _ = measured
     resistor = result.resistor
     if result.kit_name != "sky130":
         assert resistor.simulated_tc1 is None
         return
     print(f"sky130: tc1 {resistor.tc1['typ']:.3e} from the card, {resistor.simulated_tc1['typ']:.3e} as simulated")
-    assert abs(resistor.simulated_tc1["typ"]) < 1e-6
-    assert resistor.tc1["typ"] < -2e-3
+    assert resistor.simulated_tc1["typ"] == pytest.approx(resistor.tc1["typ"], rel=0.05)
+    assert resistor.tc1["typ"] > 0

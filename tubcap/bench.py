@@ -67,7 +67,17 @@ def figures(log):
     return found
 
 
-def standalone(bench, kit_name, cell_netlist_path, corner="tt", seed=None, folder=None, minutes=10, may_fail=()):
+def run_folder(run):
+    """The default folder of a run under build/runs.
+
+    Under pytest-xdist each worker takes a folder of its own (RUN-gw0), because tests on parallel
+    workers would otherwise write the same deck and log.
+    """
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    return RUNS / (f"{run}-{worker}" if worker else run)
+
+
+def standalone(bench, kit_name, cell_netlist_path, corner="tt", seed=None, folder=None, minutes=10, may_fail=(), temp=None):
     """Run a bench on a cell netlist with the kit's models, and return its figures.
 
     A seed draws one mismatch sample; corner None loads no models, for behavioural cells.
@@ -75,13 +85,16 @@ def standalone(bench, kit_name, cell_netlist_path, corner="tt", seed=None, folde
     kit = kits.load(kit_name)
     cell = Path(cell_netlist_path).read_text()
     title, _, body = netlist.render_bench(bench, kit.name).partition("\n")
-    run = f"{bench}-{kit.name}-{corner or 'behavioural'}" + ("" if seed is None else f"-seed{seed}")
-    folder = Path(folder) if folder else RUNS / run
+    run = f"{bench}-{kit.name}-{corner or 'behavioural'}" + ("" if seed is None else f"-seed{seed}") + \
+        ("" if temp is None else f"-{float(temp):g}C")
+    folder = Path(folder) if folder else run_folder(run)
 
     # write the deck
     header = [] if corner is None else models(kit, corner, seed is not None)
     if seed is not None:
         header.append(f".option seed={int(seed)}")
+    if temp is not None:
+        header.append(f".temp {float(temp):g}")
     header.append(f".param vdd={kit.vdd}")
     text = "\n".join([title, "", "* models", *header, "", "* cell", cell.rstrip(), "", body])
     deck = netlist.write(text, folder / f"{run}.sp")

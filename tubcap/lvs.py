@@ -58,8 +58,9 @@ def deck_netlist(text, kit, extra=()):
     """The schematic text in the deck's cards, with the devices of extra added to its one subcircuit.
 
     Each kit device called by an X card becomes the element letter that [lvs] cards gives its model; a
-    diode also gets its area and perimeter. A call of anything else, an element card of the
-    schematic's own, or a schematic with other than one subcircuit can't be written.
+    diode also gets its area and perimeter, and a resistor must give its two ends, its body, w and l. A
+    call of anything else, an element card of the schematic's own, or a schematic with other than one
+    subcircuit can't be written.
     """
     letters, unit = kit["lvs"]["cards"], kit["netlist"]["unit"]
     lines, subcircuits, ended = [], 0, 0
@@ -95,6 +96,12 @@ def deck_netlist(text, kit, extra=()):
         if letter == "D":
             w, l = _size(settings, "w", unit, words[0]), _size(settings, "l", unit, words[0])
             settings = [*settings, f"a={w * l:.6g}p", f"p={2 * (w + l):.6g}{unit}"]
+        if letter == "R":
+            if len(nets) != 3:
+                raise LvsError(f"line {number}: a resistor card needs its two ends and its body, not {len(nets)} nets")
+            for key in ("w", "l"):
+                if _size(settings, key, unit, words[0]) <= 0:
+                    raise LvsError(f"{words[0]}: {key} must be more than 0")
         lines.append(" ".join([f"{letter}{name}", *nets, model, *settings]))
     if subcircuits != 1 or ended != 1:
         raise LvsError(f"the schematic must hold one subcircuit, not {subcircuits} opened and {ended} closed")

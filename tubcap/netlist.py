@@ -47,11 +47,28 @@ def _mim_card(kit):
     return mim
 
 
+def _resistor_card(kit):
+    """The global that writes resistor cards in the kit's own form, one card a segment in series."""
+
+    def res(name, plus, minus, body, size, device="resistor"):
+        """A chain of size's m segments from plus to minus, each a card of its own as the layout draws it."""
+        form, width = kit["netlist"], size["w"]
+        words = kit["passives"]["resistor_card"].format(model=kit.device(device)["model"], width=_number(width),
+                                                        width_name=f"{width:.2f}".replace(".", "p"), length=_number(size["l"]))
+        count = size.get("m", 1)
+        nets = [plus, *(f"{name.lower()}_{index}" for index in range(1, count)), minus]
+        names = [f"{form['prefix']}{name}"] if count == 1 else [f"{form['prefix']}{name}_{index}" for index in range(1, count + 1)]
+        return "\n".join(f"{one} {nets[index]} {nets[index + 1]} {body} {words}" for index, one in enumerate(names))
+
+    return res
+
+
 def environment(kit):
     loader = jinja2.FileSystemLoader([str(CELLS), str(BENCHES)])
     env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              trim_blocks=True, lstrip_blocks=True)
-    env.globals.update(kit=kit, mos=_card(kit), mim=_mim_card(kit), one=lambda size: {**size, "m": 1})
+    env.globals.update(kit=kit, mos=_card(kit), mim=_mim_card(kit), res=_resistor_card(kit), one=lambda size: {**size, "m": 1},
+                       sizes_of=lambda cell: sizes(cell, kit))
     return env
 
 

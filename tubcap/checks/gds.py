@@ -162,6 +162,11 @@ class Drawing:
         poly = layer("poly")
         self.conductors = {}
 
+        # A resistor's body joins its two ends only through the resistor, so it is cut out of the poly
+        if "resistor" in gds:
+            poly = poly - layer("resistor")
+            l2n.register(poly, "poly_wire")
+
         # source, drain and tap, each GDS layer once, cut by the gate poly
         for pair in dict.fromkeys(tuple(gds[name]) for name in ("tap", "diffusion")):
             names = [name for name in ("tap", "diffusion") if tuple(gds[name]) == pair]

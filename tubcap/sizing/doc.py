@@ -64,7 +64,8 @@ def _choices(front, sizing, swept_s):
         f"folding sinks and top sources run at gm/ID {sizing.folding_gm_id:g}, each output carries "
         f"{ota['load_pf']:g} pF of load, and Cc is {cds['cc_pf']:g} pF. VCMI is {front.vcmi:g} V.",
     ]
-    if resistor.simulated_tc1 is not None:
+    # only a body whose coefficient ngspice drops gets the note
+    if resistor.simulated_tc1 is not None and abs(resistor.simulated_tc1["typ"] - resistor.tc1["typ"]) > 1e-4:
         text.append(
             f"ngspice simulates {resistor.model} flat over temperature (tc1 {resistor.simulated_tc1['typ']:.1e}/K), "
             f"because the body's value is an expression of node voltages. The sizing scales the sheet by the body "
@@ -109,7 +110,7 @@ def page(studies, run_date, cores, results=None):
         "therefore holds only for devices drawn at its own width. "
         "Each chosen device is run directly in ngspice as its units at its own current, at tt, 27 C and VDS = VDD/2, "
         "and must come within 20 mV of the table's VGS and within 5 % of its gm/ID. The last table of each kit's "
-        "section gives both figures, and ``doc/sizing.toml`` holds the devices for the cells and for "
+        "section gives both figures, and ``doc/sizing.toml`` holds the chosen devices for "
         "``python3 -m tubcap.sizing.direct``.",
         "",
         "Noise is the thermal noise of the OTA sampled twice, 2 k T gamma nf Cf Ctot / CLeff per sample, with "
@@ -133,9 +134,11 @@ def page(studies, run_date, cores, results=None):
         "passes to the output over beta. Three sigma of the top sources' mismatch adds a differential current. The "
         "tables state the output common-mode ripple that leaves the OTA its 55 dB.",
         "",
-        "ngspice gives SKY130's res_xhigh_po no temperature coefficient, while its body card has one. The bias "
-        "follows the card, and the supply and settling tables give a second figure with the resistor as ngspice "
-        "simulates it, which is what the benches will show.",
+        "The bias is referred to res_high_po on SKY130 and to rppd on SG13G2. The sizing takes the resistor's "
+        "temperature coefficients from its body card, and the supply and settling tables give a second figure with "
+        "the resistor as ngspice simulates it, which is what the benches show. ngspice applies both cards' "
+        "coefficients, so the two figures agree. It would not for res_xhigh_po, whose body is an expression of "
+        "node voltages.",
         "",
         "The levers on the current are tried in the order of the plan, each step adding to the one before. The "
         "chosen step is the first that meets every budget on both kits, with 10 % margin on current, noise and "

@@ -9,7 +9,7 @@ Tubcap is a Python library of analog layout primitives and the capacitive sensor
 - The SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
 - The `signoff` command, a tool that the project needs and does not install
 
-The Python packages (Jinja2, NumPy, KLayout's `klayout` module for the ring and shield check, pytest for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`. You don't install them yourself. Every target that runs Python first makes a virtual environment in `.venv/` from the `python3` on your `PATH` and installs the project into it with its test and plot extras (`pip install --editable '.[test,doc]'`), and does so again whenever `pyproject.toml` changes. It needs PyPI the first time. A distribution's Python that refuses system-wide installs works, because nothing is installed outside `.venv/`. Set `BASE_PYTHON` to make the environment from another interpreter.
+The Python packages (Jinja2, NumPy, KLayout's `klayout` module for the ring and shield check, pytest and pytest-xdist for the tests and Matplotlib for the plots of the sizing page) are listed in `pyproject.toml`. You don't install them yourself. Every target that runs Python first makes a virtual environment in `.venv/` from the `python3` on your `PATH` and installs the project into it with its test and plot extras (`pip install --editable '.[test,doc]'`), and does so again whenever `pyproject.toml` changes. It needs PyPI the first time. A distribution's Python that refuses system-wide installs works, because nothing is installed outside `.venv/`. Set `BASE_PYTHON` to make the environment from another interpreter.
 
 The targets put `.venv/bin` first on `PATH`, so the `python3` commands in the sign-off configurations run in the environment too. To run a `python3 -m tubcap...` or `python3 -m pytest` command of this guide yourself, activate the environment first (or call `.venv/bin/python3` instead of `python3`):
 
@@ -24,9 +24,11 @@ Two commands do all the set-up and all the work. Run both from the top of the re
 | Command | What it does |
 |---|---|
 | `make` | Makes the Python environment where needed, then builds every layout and netlist for both kits (`python3 -m tubcap.build`) |
-| `make test` | Runs pytest, the ring and shield check (`make guards`), KLayout LVS with the SG13G2 kit's deck (`make klayout-lvs`), the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`), then `signoff run` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml` |
+| `make test` | Runs `signoff run -v` on `signoff/cap_afe_sky130.toml`, `signoff/primitives_sky130.toml`, `signoff/cap_afe_sg13g2.toml` and `signoff/primitives_sg13g2.toml`, then pytest on every core (`python3 -m pytest -n auto`), the ring and shield check (`make guards`), KLayout LVS with the SG13G2 kit's deck (`make klayout-lvs`) and the hand sizing from freshly swept tables (`python3 -m tubcap.sizing --sweep`) |
 
-`make test` fails on any failure, and a pytest run that collects no test counts as one. No test skips. A test whose tool (Magic, ngspice) or module (`klayout`) is missing fails with the tool's name, and a hook in `tests/conftest.py` turns any skip into a failure. The tests that draw the comparator in Magic or simulate it with the kit's models are marked `slow`, so `python3 -m pytest -m "not slow"` gives you a quick loop while you work.
+The sign-offs run first, because a slow test reads the OTA's figures from their runs (see Results under folded_cascode_ota). `make test` carries on after a failed step, so that one run shows every failure, prints the wall time of each sign-off and of pytest, and fails at the end if any step failed. A pytest run that collects no test counts as a failure. No test skips. A test whose tool (Magic, ngspice) or module (`klayout`) is missing fails with the tool's name, and a hook in `tests/conftest.py` turns any skip into a failure.
+
+pytest runs on every core through pytest-xdist, so a test must never write to a fixed folder. Each test writes under its own `tmp_path`, and a bench run that is given no folder goes to `build/runs/RUN-WORKER` (`comparator-sky130-tt-gw3`) under pytest-xdist. The tests that draw a cell in Magic, simulate with the kits' models or read the sign-off runs are marked `slow`, so `python3 -m pytest -m "not slow" -n auto` gives you a quick loop while you work.
 
 Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is signed off.
 
@@ -37,7 +39,20 @@ Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is s
 | SIGNOFF FAIL | A check failed that is not on the open-items list |
 | SIGNOFF ERROR | The configuration could not be read |
 
-A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints. `make crossings` runs the comparator and the OTA at the crossings of the specification's ranges (see below) and is not part of `make test`.
+A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints. Note that both empty `build/signoff/NAME/`, and the slow test that reads the OTA's figures fails until a `signoff run` with its spec check has filled it again. Give `signoff sim` a folder of its own with `--out` to keep the last sign-off run. `make crossings` runs the comparator and the OTA at the crossings of the specification's ranges (see below) and is not part of `make test`.
+
+### Cost of the benches
+
+The table gives the cost of one run of each bench in the sign-off configurations, in core-seconds (user and system CPU time). `signoff` runs every deck in an ngspice of its own on one thread, once at each corner of the configuration, and the comparator also at 40 mismatch samples at typical. The corner figure is the typical corner's, and the sample figure is the mean of four samples. The OTA, the mirror and the array have no row with samples, so no sample of them is run. On SKY130 the four corners of the OTA cost the most, and on SG13G2 the 40 samples of the comparator.
+
+| Bench | Configurations | Runs in one sign-off | SKY130, per corner | SKY130, per sample | SG13G2, per corner | SG13G2, per sample |
+|---|---|---|---|---|---|---|
+| `comparator` | `cap_afe_KIT` | 4 corners, 40 samples | 8.0 | 8.2 | 18.6 | 18.0 |
+| `ota` | `cap_afe_KIT` | 4 corners | 199 | not run | 77.4 | not run |
+| `mirror` | `primitives_KIT` | 3 corners | 0.41 | not run | 0.45 | not run |
+| `array` | `primitives_KIT` | 3 corners | 0.83 | not run | 0.75 | not run |
+
+The report of a sign-off run gives each check's time but no time per run, so the runs were timed one at a time. On 2026-12-21, `signoff sim signoff/CONFIG.toml BENCH --corner typical -j 1 --out FOLDER` (with `--samples 0` and `--samples 4` for the comparator) wrote each run at commit 681a4be, and each run's deck (for the array, its command) was run again alone under `/usr/bin/time` with the sign-off's ngspice start-up file.
 
 ## Hand sizing
 
@@ -53,22 +68,22 @@ Every device is drawn as units of 5 µm, the width of the tables, because the ki
 
 The command fails on a missing or garbled table, on a chosen device that misses its table in the direct run, and on a budget that is unmet and not listed in `signoff/pending` as `tubcap:sizing:KIT:ROW`. The tests use a small excerpt of the tables in `tests/cases/sizing/`, written by the same generator with `--excerpt`.
 
-The budgets count the OTA's 1/f noise through the CDS filter, the output common mode's share of 1 MHz supply ripple with the CMFB on the sinks, three sigma of the OTA's offset in the output stacks, and the supply current with the resistor as ngspice simulates it beside the current with its card. The figures below come from `make doc` (`python3 -m tubcap.sizing --sweep --doc`), run on 2026-12-21 on 8 cores after the OTA was drawn, where the sweep of the tables took 42 s for SKY130 and 7 s for SG13G2. That run counts the OTA's bias legs as drawn and takes the SKY130 n cascode 4 µm and the p cascode 2 µm long. The chosen step adds every lever of the plan: a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby, output branches sized from the real kick and folding devices at the lowest gm/ID that the headroom allows.
+The budgets count the OTA's 1/f noise through the CDS filter, the output common mode's share of 1 MHz supply ripple with the CMFB on the sinks, three sigma of the OTA's offset in the output stacks, and the supply current with the resistor as ngspice simulates it beside the current with its card. The figures below come from `make doc` (`python3 -m tubcap.sizing --sweep --doc`), run on 2026-12-21 on 8 cores after the bias generator moved the SKY130 bias to `res_high_po`, where the sweep of the tables took 101 s for SKY130 and 8 s for SG13G2 on a busy machine. That run counts the OTA's bias legs as drawn and takes the SKY130 n cascode 4 µm and the p cascode 2 µm long. On both kits it chooses the step with a bias referred to `VREF` across the resistor, a quarter bias during reset, 1 % standby and output branches sized from the real kick.
 
 | Figure at its worst condition | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| Average supply current, resistor's card | 5.54 µA (ff, 85 °C, 1.98 V, resistors low) | 5.39 µA (ff, 85 °C, 1.32 V, resistors low) | 6 µA |
-| The same, resistor as ngspice simulates it | 4.97 µA | 5.39 µA | |
-| Capacitance noise, OTA and clamps | 0.899 fF (ff, 85 °C, 1.62 V, MIM high) | 0.852 fF (ss, 85 °C, 1.08 V, MIM high) | 1 fF |
-| Of which the OTA's 1/f noise after CDS | 0.324 fF | 0.316 fF | |
+| Average supply current, resistor's card | 4.67 µA (ff, 85 °C, 1.98 V, resistors low) | 5.39 µA (ff, 85 °C, 1.32 V, resistors low) | 6 µA |
+| The same, resistor as ngspice simulates it | 4.69 µA | 5.39 µA | |
+| Capacitance noise, OTA and clamps | 1.008 fF (ff, 85 °C, 1.62 V, resistors high, MIM high) | 0.863 fF (ss, 85 °C, 1.08 V, resistors low, MIM high) | 1 fF |
+| Of which the OTA's 1/f noise after CDS | 0.289 fF | 0.312 fF | |
 | Settling from the clamp edge | 4500 ns | 4500 ns | 5000 ns |
-| OTA's own rejection of 1 MHz ripple | 57.6 dB | 59.6 dB | 55 dB (the sizing's allocation) |
-| Smallest headroom, with three sigma of the OTA's offset | 55 mV | 70 mV | 50 mV |
-| Loop gain | 68.3 dB | 42.1 dB | 60 dB (the project's row) |
+| OTA's own rejection of 1 MHz ripple | 58.2 dB | 59.7 dB | 55 dB (the sizing's allocation) |
+| Smallest headroom, with three sigma of the OTA's offset | 132 mV | 86 mV | 50 mV |
+| Loop gain | 67.7 dB | 41.6 dB | 60 dB (the project's row) |
 
-The SKY130 current now meets its limit with 8 % margin, short of the 10 % that the sizing aims at. The SG13G2 loop gain is listed as unmet. The `sg13_lv` nmos devices give gm/gds of only 41 to 61 in the n cascodes and folding sinks, so a folded cascode without gain boosting stays far from 60 dB of loop gain.
+The SKY130 noise is listed as unmet, 0.8 % over its limit. The bias referred to `res_high_po` is nearly flat over temperature, while `res_xhigh_po`'s body card made it 17 % stronger at 85 °C, which the earlier run's noise budget (0.899 fF) counted. The current row now keeps 22 % margin at its worst condition, so the OTA can take more gm when it is sized again. The devices that this run chooses differ from the OTA as drawn (see folded_cascode_ota). The SG13G2 loop gain is listed as unmet. The `sg13_lv` nmos devices give gm/gds of only 41 to 61 in the n cascodes and folding sinks, so a folded cascode without gain boosting stays far from 60 dB of loop gain.
 
-Two facts of the kits' models shape these numbers. ngspice applies no temperature coefficient to the body of `res_xhigh_po`, whose value is an expression of node voltages, so the sizing reads the body card's own coefficients instead (listed as `tubcap:kit:sky130_resistor_tc`, since every bench sees the resistor flat). The SKY130 pfet stays in weak inversion up to about 0.95 V of VSG at 1 µm, which puts the SKY130 input pair at 216 units of 5 µm by 0.7 µm a side and needs `VCMI` at 0.3 V rather than 0.5 V.
+Two facts of the kits' models shape these numbers. The bias resistors are `res_high_po` on SKY130 and `rppd` on SG13G2, whose coefficients ngspice applies, so the sizing's figure with the body card and the benches agree. ngspice would apply none to the body of `res_xhigh_po`, whose value is an expression of node voltages, and the bias generator uses that resistor only in its divider, where the coefficient cancels. The SKY130 pfet stays in weak inversion up to about 0.95 V of VSG at 1 µm, which puts the SKY130 input pair at about 200 units of 5 µm by 0.7 µm a side (216 as drawn, 204 in this run) and needs `VCMI` at 0.3 V rather than 0.5 V.
 
 ### Independent model
 
@@ -93,6 +108,7 @@ The primitives in `tubcap.layout` place devices that each kit's own Magic genera
 | Guard ring | `guard.py` | A p-tap ring, an n-tap ring in n-well, or an isolated ring, drawn around the devices that a cell's `guards.toml` declares |
 | Shielded route | `shield.py` | A signal wire on metal 3 with a shield wire beside it on each side, plates on metal 2 below and metal 4 above, all tied together by vias every 1 µm, along a path with square bends |
 | Channel router | `route.py` | Metal 2 columns from each terminal to metal 3 tracks above and below a row, optionally mirrored about the cell's axis |
+| Resistor chain | `resistor.py` | Equal straight segments from the kit's resistor generator side by side, joined in series at alternate ends, each later part of a chain split about the first so that the taps between parts share its centroid |
 
 When both counts of a mirror are odd, no common-centroid order exists. The mirror then takes the order with the least centroid offset, which is (a + b) / (2ab) of a unit pitch for a reference units and b output units (1:3 gives O O R O, 2/3 of a pitch off). The recipe prints the order and the offset of each mirror as it draws.
 
@@ -124,7 +140,7 @@ The planted fault `guard_ring_deleted` in `signoff/cap_afe_sky130.toml` and `sig
 
 `signoff` matches every layout with Netgen. The SG13G2 layouts are also matched with the kit's own KLayout LVS deck by `python3 -m tubcap.lvs --kit sg13g2 [--cell CELL]`, which `make klayout-lvs` runs inside `make test`. It runs the kit's `run_lvs.py` in deep mode on each cell that a recipe draws for the kit, and the second opinion is the Netgen LVS inside `signoff`.
 
-The deck's reader takes a transistor only as an `M` card, a MIM as a `C` card and a diode as a `D` card with its area and perimeter, and it reads the project's `X` cards as calls to subcircuits that it doesn't have. The command therefore writes the schematic again in those cards (`build/sg13g2/CELL/klayout_lvs/CELL.cdl`), with the letters from the kit file's `[lvs]` table. The deck does not drop shorted dummies, so the command also adds the devices that the recipe draws and the schematic lacks, which the recipe's `dummies()` returns: the comparator's two pair dummies and the mirror's eight end dummies. A card of any other kind, or a schematic with other than one subcircuit, stops the command.
+The deck's reader takes a transistor only as an `M` card, a MIM as a `C` card, a resistor as an `R` card with its two ends and its body, and a diode as a `D` card with its area and perimeter, and it reads the project's `X` cards as calls to subcircuits that it doesn't have. The command therefore writes the schematic again in those cards (`build/sg13g2/CELL/klayout_lvs/CELL.cdl`), with the letters from the kit file's `[lvs]` table. The deck does not drop shorted dummies, so the command also adds the devices that the recipe draws and the schematic lacks, which the recipe's `dummies()` returns: the comparator's two pair dummies and the mirror's eight end dummies. A card of any other kind, or a schematic with other than one subcircuit, stops the command.
 
 A cell passes only when the runner exits with 0, its summary prints one `Status` of PASS, and its `.lvsdb` report reads back with the top cell matched, every device and net matched and equal device counts. The runner exits with 0 on a mismatch too, so the report decides. A missing GDS, schematic, runner or report, a report that can't be read, and a summary that disagrees with the report all fail. The tests change one pair device of the comparator's schematic by 10 % in width, by one grid step (5 nm) in width, and by its drain net, and each must fail. `make klayout-lvs` on 2026-12-21 printed for the four SG13G2 cells:
 
@@ -177,7 +193,7 @@ On SKY130 most of each group's 4.9 % above its drawn value lies inside the gener
 
 ## Cells
 
-The comparator and the OTA of the front end are built so far. The other cells of the front end are rows of `signoff/pending`.
+The comparator, the OTA and the bias generator of the front end are built so far. The other cells of the front end are rows of `signoff/pending`.
 
 ### strongarm_comparator
 
@@ -243,14 +259,14 @@ One sample of the bench took 18.5 s on one core on SKY130, of which 9.0 s is the
 
 The charge amplifier's OTA is a folded cascode. A PMOS input pair sits in an n-well of its own tied to its common source `cs`, and folds into NMOS sinks with NMOS cascodes above them. PMOS top sources with PMOS cascodes feed the outputs from `VDD`. The tail and the top sources are biased from gate lines that their diodes refer to `VDD`, and each line carries a PMOS capacitor to `VDD` (`MCTAIL`, `MCTOP`), so that their source-gate voltage carries little of the supply's ripple. The common-mode feedback acts on the sinks, which are referred to `VSS`.
 
-The pair, tail, sinks, cascodes and top sources are the hand sizing's devices. `cells/folded_cascode_ota/sizes.toml` names `doc/sizing.toml` (written by `make doc`), and the template reads them from there. The bias legs, switches and capacitors are sized in `sizes.toml` itself.
+The pair, tail, sinks, cascodes and top sources are the devices of the hand sizing run that the OTA was drawn to. `cells/folded_cascode_ota/sizes.toml` names `cells/folded_cascode_ota/devices.toml`, which is the devices file that `make doc` wrote on 2026-12-21 with `res_xhigh_po` as the SKY130 bias resistor, and the template reads them from there. The bias legs, switches and capacitors are sized in `sizes.toml` itself. Since the bias moved to `res_high_po`, the hand sizing chooses other devices in `doc/sizing.toml` (see Hand sizing), and the OTA takes them when it is sized again.
 
 | Port | Direction | Function |
 |---|---|---|
 | `INP`, `INN` | input | Summing nodes. `OUTP` follows `INP` |
 | `OUTP`, `OUTN` | output | Outputs, each into `Cf` and its clamp capacitor |
 | `VCMO` | input | Output common mode that the CMFB holds |
-| `IBIAS` | input | Reference current, 0.1 µA into the pin |
+| `IBIAS` | input | Reference current, 0.1 µA into the pin from the bias generator's `IOTA` |
 | `ON`, `FULL` | input | Bias mode: standby with both low, quarter bias with `ON`, full bias with both |
 | `RST` | input | Refresh of the CMFB while high |
 | `CMFB` | inout | The sinks' gate and the CMFB's common plate, brought out for the benches. The front end leaves it open |
@@ -272,14 +288,15 @@ The recipe draws the OTA from the primitives on both kits, in ten rings stacked 
 
 #### The ota bench
 
-`benches/ota.sp.j2` holds the OTA in the front end's network: `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, and steps the excitation by `VREF` at 10.1 µs.
+`benches/ota.sp.j2` holds the OTA in the front end's network and feeds its `IBIAS` from the bias generator's `IOTA`, on a supply of its own with the same ripple, so that every figure at a corner carries the bias generator's spread there and `i(vdd)` stays the OTA's own. The network has `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, and steps the excitation by `VREF` at 10.1 µs.
 
 It first checks the state after reset opens: the summing nodes' common mode within 10 mV of `VCMI` and the outputs' within 10 mV of `VCMO`. The AC figures are printed only when both hold. For the AC runs the state at the end of reset is held at DC through inductors of 1e15 H, which are open at every frequency swept, and the `CMFB` port is held at its refreshed level through 10 MΩ.
 
 | Figure | Meaning |
 |---|---|
+| `ibias_ua` | Reference current that the bias generator gives the OTA |
 | `release_cm_mv`, `summing_cm_mv` | Outputs' and summing nodes' common mode 4.8 µs to 4.95 µs after reset opens, from `VCMO` and `VCMI` |
-| `step_tau_ns`, `settle_ns` | Time constant of the one-unit step, from its error falling from 30 % to 3 %, and the time from the excitation edge to 0.1 % |
+| `step_tau_ns`, `settle_ns`, `settle_clamp_ns` | Time constant of the one-unit step, from its error falling from 30 % to 3 %, and the time to 0.1 % from the excitation edge and from the clamp edge 0.1 µs before it |
 | `loop_gain_db`, `phase_margin_deg`, `unity_loop_gain_khz` | Differential loop by Tian's two injections at both outputs in opposite senses, each taken from the two sides' difference, with the `CMFB` node held. The gain is the largest from 10 Hz to 300 Hz |
 | `open_loop_gain_db` | Differential output over differential input in the same run |
 | `cm_loop_gain_db`, `cm_phase_margin_deg`, `cm_unity_khz` | Common-mode loop by Blackman's formula, from the outputs' common-mode impedance with the `CMFB` node free and held |
@@ -288,7 +305,7 @@ It first checks the state after reset opens: the summing nodes' common mode with
 | `bias_settle_quarter_ns`, `bias_settle_standby_ns` | Time from the change to full bias until every bias line that moves by more than 10 mV stays within 1 % of its move |
 | `release_cm_quarter_mv` | `release_cm_mv` with quarter bias until the reset-open edge, as the plan's timing has it |
 
-The project's rows `ota_loop_gain` (at least 60 dB), `ota_phase_margin` and `ota_cm_phase_margin` (each at least 60 degrees) hold these figures in both front-end configurations.
+The project's rows `ota_loop_gain` (at least 60 dB), `ota_phase_margin` and `ota_cm_phase_margin` (each at least 60 degrees) and `ota_settle` (at most 4500 ns from the clamp edge) hold these figures in both front-end configurations. The SKY130 configuration also has the corner `slow_cold_low_supply` (ss, -40 °C, 1.62 V, passives high), where the bias is at its weakest and the settling row is tightest.
 
 #### Results
 
@@ -330,7 +347,7 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 
 On SKY130 all three OTA rows hold at every corner. On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 1.8 degrees at `slow_hot`. Both stand in `signoff/pending`.
 
-The slow test in `tests/test_against.py` runs the bench at typical on the schematic and holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. In that test's run of 2026-12-21 on the schematic they came within 8.1 %, 9.2 %, 2.6 % and 5.1 % on SKY130, and within 6.2 %, 4.1 %, 3.0 % and 15.0 % on SG13G2. At typical after extraction, in the sign-off runs above, they come within 3.6 %, 0.3 %, 2.6 % and 5.1 %, and within 0.1 %, 1.7 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
+The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above the four came within 3.6 %, 0.3 %, 2.6 % and 5.1 % on SKY130, and within 0.1 %, 1.7 %, 3.0 % and 15.0 % on SG13G2. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
 
 #### What the OTA showed of the plan
 
@@ -339,6 +356,72 @@ The slow test in `tests/test_against.py` runs the bench at typical on the schema
 - The outputs' common-mode ripple is 0.6 mV to 1.0 mV on SKY130 and 2.7 mV to 3.0 mV on SG13G2 with 20 mV on `VDD`, over the 0.33 mV that leaves the OTA its 55 dB.
 - At ff and 85 °C the SG13G2 OTA draws 7.6 µA in standby, because its mirrors run in deep subthreshold there.
 - On SG13G2 the pair's gate leakage takes the loop gain down below about 10 Hz, and the loop shows a peak near 3 kHz at `slow_hot`. Neither enters a 5 µs transfer, but the summing nodes' leakage does move them by a fraction of a millivolt over it.
+
+### bias_generator
+
+The bias generator gives the OTA its reference current and the front end its two common-mode references. A divider of `VREF` sets a fraction of it (`vfr`, an eighth on SKY130 and a tenth on SG13G2) and the input common mode's reference (`vcr`, 0.3 V on both kits). A small amplifier, its PMOS pair in a well of its own, holds the top of the bias resistor at `vfr` through an NMOS follower, and the follower's current flows from the PMOS master diode `vbp`. Every output is a copy of that diode's current, so the current is `VREF` times the fraction over the bias resistor and spreads only with the resistor and the mirrors. The amplifier's own tail, the followers' tails and the start-up's sense are copies from the same line, and a MOS capacitor on the follower's gate sets the loop's dominant pole. The master line carries a PMOS capacitor to `VDD`, so that the copies' source-gate voltage carries little of the supply's ripple. The generator runs continuously and has no modes.
+
+| Port | Direction | Function |
+|---|---|---|
+| `VREF` | input | The node's reference, 1.2 V on SKY130 and 1.0 V on SG13G2 |
+| `IOTA` | output | Reference current into the OTA's `IBIAS`, 0.1 µA at typical |
+| `ICMP` | output | A quarter of it (25 nA), for the comparator's side of the front end |
+| `VCMI` | output | Input common mode, 0.3 V |
+| `VCMO` | output | Output common mode, half of `VDD` |
+| `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+
+The bias resistor sets the current's temperature coefficient, so it is chosen for it. On SKY130 it is `res_high_po`, 29 segments of 0.35 µm by 50 µm, whose body card (tc1 0.514e-3/K about 30 °C) makes the current about 4 % stronger at -40 °C than at 85 °C, and ngspice applies that card. `res_xhigh_po` alone would make the current 15 % weaker at -40 °C and 16 % stronger at 85 °C by its card (tc1 -2.47e-3/K), which slows the OTA's settling at the cold crossing and raises the current at the hot one, and ngspice would show neither. On SG13G2 it is `rppd`, 39 segments of 0.5 µm by 50 µm, which is nearly flat (tc1 1.7e-4/K). The divider is drawn of the high-sheet resistor of each kit (`res_xhigh_po` and `rhigh`, 50 nA from `VREF`), whose coefficient cancels in its ratio, so that it takes little area.
+
+`VCMI` is a unity-gain follower of `vcr` with a PMOS input pair in a well of its own. `VCMO` is a follower with an NMOS pair of the midpoint of two equal PMOS diodes between `VDD` and `VSS`, each in a well of its own so that neither has body effect, and the midpoint is filtered by a MOS capacitor against the supply's ripple. Each follower runs on 25 nA.
+
+The start-up has a kick line that a capacitor to `VDD` lifts with the supply and that a weak leg from `VREF` (its gate on `VSS`, its well on `VREF`) holds up. While it is high, an NMOS pulls the master line down. A copy of the master's current into an NMOS diode then turns on a device that pulls the kick line low, and the start device turns off. The leg runs from `VREF` because a leg from `VDD` with its gate at half the supply was so weak on SKY130 at the slow, hot corner that a few nanoamperes of copy in a half-started state turned the start-up off, and the current stayed below 1 nA after the 1 ms ramp (schematic, 2026-12-21). Its gate is on `VSS` because on SG13G2 the gate leakage of a leg whose gate sat on the divider's tap raised the tap by 2.2 % at ff and 85 °C, and the current with it.
+
+#### The bias and bias_spread benches
+
+`benches/bias.sp.j2` runs the generator with the OTA's reference diode (two `nmos` units of 5 µm by 4 µm) on `IOTA` and half of `VDD` on `ICMP`. A replica of the bias resistor with `VREF` times the divider's fraction across it gives the hand value of the current at the bench's corner and temperature, since the fraction comes from the cell's own segment counts. `benches/bias_spread.sp.j2` runs the operating point alone, for the mismatch samples. Both integrate with Gear, because the trapezoidal rule rang in `i(viota)` through the output's drain capacitance.
+
+| Figure | Meaning |
+|---|---|
+| `iota_ua`, `icmp_ua` | Output currents at the operating point |
+| `hand_ua`, `iota_error_pct` | `VREF` times the fraction over the replica resistor, and `IOTA` against it |
+| `idd_total_ua`, `idd_ua` | Current from `VDD` and `VREF` with the outputs loaded, and the same without the outputs' currents |
+| `vcmi_error_mv`, `vcmo_error_mv` | `VCMI` from 0.3 V and `VCMO` from half of `VDD` |
+| `startup_failures` | Ramps of `VDD` (1 µs and 1 ms) after which `IOTA` does not end within 1 % of its operating point |
+| `startup_fast_ns`, `startup_slow_ns` | The last time after each ramp's end that `IOTA` is below 99 % of its operating point |
+| `vcmi_recovery_ns`, `vcmo_recovery_ns` | The last time that `VCMI` or `VCMO` is more than 1 mV from its level, after switches of 1 kΩ connect the summing nodes (31.75 pF and 26.75 pF, 20 mV above `VCMI`) and the CDS nodes (5.5 pF each, 50 mV above `VCMO`). 95000 ns means not within the run |
+| `wander_pct` | Peak-to-peak of `IOTA` from 50 µs to 100 µs of that run, against its operating point |
+| `ripple_pct` | Amplitude of the 1 MHz sine in `IOTA` with 20 mV of 1 MHz on `VDD`, fitted over four periods |
+
+The project's rows hold in both front-end configurations: `bias_startup` (no failure), `bias_current` (`iota_error_pct` within 3 %), `bias_steady` (`wander_pct` at most 1 %), `bias_vcmi` and `bias_vcmo` (within 5 mV on SKY130 and 20 mV on SG13G2, the headroom that the hand sizing of the drawn OTA left above its 50 mV floor, 55 mV and 70 mV), `bias_supply` (0.4 µA at typical) and `bias_current_mismatch` (three sigma of `iota_error_pct` over 40 samples at most 5 %).
+
+#### Layout
+
+`cells/bias_generator/layout.py` draws the bias generator on both kits from the primitives, in the way of the OTA's recipe. The resistor chains lie at the bottom of the substrate ring, side by side in one block that is routed in shared channels. The rings of `cells/bias_generator/guards.toml` are stacked above them in its order: an isolated NMOS ring, an n-well ring on `ta` for the amplifier pair, one on `tci` for the follower pair, one on `vmid` for `MHALFLO`, a PMOS ring on `VDD` for the units and stacks on the gate line `vbp` and one for the other PMOS on `VDD`. The devices of each ring follow the recipe's `ORDER` and are split into rows about as wide as the resistor block, between devices and stacks where that can be done. A tap strip on the ring's net runs between every two rows and is joined to the ring by metal 1, because a PMOS ring of two rows without it put p-diffusion more than 15 µm from its n-tap (Magic's LU.3 on SKY130). The amplifier pair is drawn by `pair.py` as A B B A with a dummy on `ta` at each end, and the recipe's `dummies()` gives these two to the KLayout LVS. The MOS capacitors are units in the rings like any other, and the MIM capacitor lies above the substrate ring. Nets that rows share run on metal 2 bus columns right of the substrate ring, and every port is labelled on metal 3.
+
+A device that the template gains must be named in a ring of `guards.toml`. `ORDER` places it, and a device that `ORDER` leaves out follows the others by name.
+
+#### Resistor chains
+
+`tubcap/layout/resistor.py` draws a chain of equal straight segments from the kit's own generator, and each segment is a device of its own that matches one card of the schematic. The segments stand side by side and run up and down in turn, so that neighbours in the series are joined by metal 1 across their heads at alternate ends. The first part of a chain (`RDTOP` in the divider) takes the middle columns. Each later part is split into two halves, one on each side of the parts before it, so that its centroid lies on the first part's and the taps `vcr` and `vfr` hold their fractions of `VREF` under a linear gradient. The series jumps once in each later part, from the outer end of its first half to the inner end of its second, on a routed track. The chain's ends and the nodes between its parts get pins for the channel router. No dummy segments are drawn.
+
+A part of odd count puts its larger half on the side where it starts, and the recipe prints each part's centroid in columns from the first part's. With the sizes of 2026-12-21, the SG13G2 divider's `RDBOT` of 15 segments lies 5 columns (3.5 µm) from the centroid of `RDTOP`, and every other part lies on it.
+
+The generators' options and the spacings, with the rules that set them, are in the `[resistor]` tables of the kit files. On SG13G2, Magic writes `rppd` and `rhigh` without EXTBlock (111/0) and `rhigh` without nSD (7/0), and Magic's own GDS reader then finds no resistor. The recipe therefore copies the pSD that Magic writes over each chain onto those layers (`resistor.add_layers`). It fails when that pSD reaches more than `copy_margin` past the chain, which would mean that it had merged with a neighbour's pSD.
+
+On SKY130 a resistor's body is drawn on poly, so the ring and shield check cuts the bodies, which the `resistor` layer of the kit file's `[gds]` table marks, out of the poly before it follows nets. Otherwise it would join the two ends of every chain. The KLayout LVS writes each resistor card as an `R` card with its two ends and its body (`rppd` and `rhigh` in the kit file's `[lvs] cards`), and the deck joins series segments in both netlists.
+
+#### Results
+
+The figures below come from `signoff run -v CONFIG --only drc,lvs,pex` on `signoff/cap_afe_sky130.toml` and `signoff/cap_afe_sg13g2.toml`, `python3 -m tubcap.checks --cell bias_generator` on both kits and `python3 -m tubcap.lvs --kit sg13g2 --cell bias_generator`, all run on 2026-12-21 on the same drawing. Every check passed.
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| Area | 22,509 µm² | 26,485 µm² |
+| Wiring capacitance | 2459 fF | 2708 fF |
+| Devices matched by Netgen, with 7 ports | 160 | 241 |
+| Of which resistor segments (bias resistor, divider) | 109 (29, 80) | 189 (39, 150) |
+| Devices matched by the KLayout deck, after it joins series and parallel devices | no deck | 42 |
+| Rings passed by the ring check | 7 of 7 | 7 of 7 |
 
 ### Crossings
 
