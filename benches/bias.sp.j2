@@ -76,7 +76,7 @@ destroy all
 * start-up on VDD ramps of 1 us and 1 ms: a failure is a current that does not end within 1 % of its
 * operating point, and the time is the last one below 99 % after the ramp's end, or 0 before it
 alter @vdd[pwl] = [ 0 0 1u $&supply ]
-tran 10n 101u
+tran 50n 101u
 let share = 1e6 * i(viota) / final
 let startup_failures = startup_failures + (abs(share[length(share) - 1] - 1) gt 0.01)
 let startup_fast_ns = 1e9 * vecmax((time - 1u) * (share lt 0.99))
@@ -93,7 +93,7 @@ alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 * recovery of VCMI and VCMO after the reset switches connect the top level's capacitances at 5 us: the
 * last time that each is more than 1 mV from its level before, which reads 95000 ns where it has not
 * come back by the end of the run
-tran 20n 100u
+tran 50n 100u
 let before = (time ge 4u) * (time le 4.9u)
 let cmi = mean(v(vcmi) * before) / mean(before)
 let cmo = mean(v(vcmo) * before) / mean(before)
@@ -110,15 +110,15 @@ print vcmi_recovery_ns vcmo_recovery_ns wander_pct
 destroy all
 
 * ripple of the output current with 20 mV of 1 MHz on VDD, as the amplitude of a 1 MHz sine fitted
-* over the last four periods, in percent of the current
+* over the last four periods, in percent of the operating point's current
 alter @vrip[sin] = [ 0 20m 1meg ]
-tran 5n 20u
+tran 10n 20u
 linearize i(viota)
-let part = i(viota)[3200,3999]
-let moment = time[3200,3999]
+let part = i(viota)[1600,1999]
+let moment = time[1600,1999]
 let level = part - mean(part)
 let phase = 2 * pi * 1e6 * moment
-let ripple_pct = 100 * 2 * sqrt(mean(level * sin(phase)) ^ 2 + mean(level * cos(phase)) ^ 2) / abs(mean(part))
+let ripple_pct = 100 * 2e6 * sqrt(mean(level * sin(phase)) ^ 2 + mean(level * cos(phase)) ^ 2) / final
 print ripple_pct
 .endc
 

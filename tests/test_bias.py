@@ -9,7 +9,7 @@ from tubcap.sizing import bias
 
 
 def test_hand_current_by_hand():
-    # SKY130: 10 of 80 divider segments under the tap, 29 segments of 50 um by 0.35 um at 319.8 ohm a square
+    # SKY130: the bottom part's share of the divider's segments, and the bias resistor's segments at 319.8 ohm a square
     expected = bias.hand("sky130")
     size = netlist.sizes("bias_generator", kits.load("sky130"))
     segments = size["divider_bottom"]["m"] + size["divider_middle"]["m"] + size["divider_top"]["m"]

@@ -28,7 +28,7 @@ ORDER = [
 ]
 
 # Resistor chains left to right in one block below the rings, each with its parts in series order
-CHAINS = [("RBIAS",), ("RDTOP", "RDMID", "RDBOT")]
+CHAINS = [("RDTOP", "RDMID", "RDBOT"), ("RBIAS",)]
 
 # The supplies take the first bus columns, the other nets follow by name
 SUPPLIES = ["VSS", "VDD"]

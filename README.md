@@ -309,45 +309,47 @@ The project's rows `ota_loop_gain` (at least 60 dB), `ota_phase_margin` and `ota
 
 #### Results
 
-The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` of 2026-12-21, on the extracted layout without mismatch. Both kits' OTAs pass DRC and LVS (637 devices and 12 ports on SKY130, 220 and 12 on SG13G2). The cell is 69,944 µm² on SKY130 and 41,877 µm² on SG13G2, with 8.0 pF and 3.1 pF of wiring capacitance.
+The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` of 2026-12-21 after the bias generator was drawn, on the extracted layout without mismatch, with the extracted bias generator's current as the reference. Both kits' OTAs pass DRC and LVS (637 devices and 12 ports on SKY130, 220 and 12 on SG13G2). The cell is 69,944 µm² on SKY130 and 41,877 µm² on SG13G2, with 8.0 pF and 3.1 pF of wiring capacitance.
 
-| SKY130 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` |
-|---|---|---|---|---|
-| Loop gain, dB | 67.6 | 63.9 | 69.2 | 63.7 |
-| Phase margin, degrees | 87.7 | 88.3 | 87.5 | 87.4 |
-| Unity-loop-gain frequency, kHz | 335 | 309 | 396 | 326 |
-| Open-loop gain, dB | 91.4 | 88.8 | 92.5 | 88.5 |
-| Common-mode loop gain, dB | 47.6 | 46.7 | 48.7 | 45.3 |
-| Common-mode phase margin, degrees | 74.6 | 67.9 | 77.9 | 78.3 |
-| Common-mode unity-gain frequency, kHz | 1782 | 1525 | 2136 | 1481 |
-| Step time constant, ns | 456 | 498 | 385 | 465 |
-| Settling to 0.1 % from the excitation edge, ns | 3175 | 3446 | 2689 | 3237 |
-| Current at full, quarter, standby bias, µA | 25.34, 6.01, 0.24 | 24.43, 5.85, 0.26 | 26.57, 6.38, 0.22 | 24.93, 5.95, 0.28 |
-| Bias lines within 1 % after quarter to full, standby to full, µs | 10.5, 10.7 | 10.6, 10.7 | 10.4, 10.6 | 10.5, 10.7 |
-| Outputs' common mode after reset opens, mV | 7.9 | 8.0 | 7.6 | 8.9 |
-| Output common-mode ripple at 12 pF, 2 pF, mV | 0.83, 0.82 | 0.83, 0.82 | 1.00, 1.00 | 0.62, 0.62 |
-| The same after quarter bias until reset opens, mV | 154 | 133 | 172 | 149 |
+| SKY130 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` | `slow_cold_low_supply` |
+|---|---|---|---|---|---|
+| Reference current from the bias generator, µA | 0.1007 | 0.0883 | 0.1178 | 0.1102 | 0.0915 |
+| Loop gain, dB | 67.5 | 64.7 | 68.1 | 62.9 | 63.9 |
+| Phase margin, degrees | 87.7 | 88.3 | 87.4 | 87.3 | 89.0 |
+| Unity-loop-gain frequency, kHz | 338 | 275 | 467 | 357 | 360 |
+| Open-loop gain, dB | 91.4 | 89.3 | 92.7 | 88.0 | 91.2 |
+| Common-mode loop gain, dB | 47.6 | 46.4 | 49.2 | 45.6 | 48.4 |
+| Common-mode phase margin, degrees | 74.6 | 68.2 | 78.0 | 78.3 | 57.7 |
+| Common-mode unity-gain frequency, kHz | 1788 | 1451 | 2306 | 1540 | 565 |
+| Step time constant, ns | 453 | 558 | 326 | 425 | 752 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3154, 3254 | 3809, 3909 | 2277, 2377 | 2963, 3063 | 4699, 4799 |
+| Current at full, quarter, standby bias, µA | 25.52, 6.06, 0.24 | 21.51, 5.12, 0.23 | 31.29, 7.60, 0.26 | 27.54, 6.59, 0.31 | 21.15, 5.05, 0.19 |
+| Bias lines within 1 % after quarter to full, standby to full, µs | 10.5, 10.6 | 10.6, 10.7 | 10.5, 10.6 | 10.5, 10.7 | 10.5, 10.7 |
+| Outputs' common mode after reset opens, mV | 7.9 | 7.7 | 8.1 | 9.3 | 9.3 |
+| Output common-mode ripple at 12 pF, 2 pF, mV | 0.82, 0.82 | 0.71, 0.71 | 1.19, 1.19 | 0.71, 0.71 | 1.85, 1.84 |
+| The same after quarter bias until reset opens, mV | 156 | 104 | 198 | 174 | 123 |
 
 | SG13G2 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` |
 |---|---|---|---|---|
-| Loop gain, dB | 38.2 | 35.9 | 40.4 | 36.2 |
-| Phase margin, degrees | 92.4 | 97.2 | 91.0 | 91.6 |
-| Unity-loop-gain frequency, kHz | 337 | 264 | 466 | 384 |
-| Open-loop gain, dB | 62.1 | 59.8 | 64.3 | 60.1 |
-| Common-mode loop gain, dB | 51.2 | 49.2 | 53.0 | 48.8 |
-| Common-mode phase margin, degrees | 71.1 | 58.2 | 71.7 | 71.8 |
-| Common-mode unity-gain frequency, kHz | 2490 | 1998 | 3260 | 2409 |
-| Step time constant, ns | 481 | 671 | 340 | 406 |
-| Settling to 0.1 % from the excitation edge, ns | 3256 | 4246 | 2256 | 2610 |
-| Current at full, quarter, standby bias, µA | 31.87, 9.16, 0.59 | 29.19, 9.10, 1.43 | 35.39, 9.93, 0.30 | 43.77, 17.56, 7.55 |
-| Bias lines within 1 % after quarter to full, standby to full, µs | 10.4, 10.1 | 10.4, 10.1 | 10.4, 10.1 | 10.3, 10.1 |
-| Outputs' common mode after reset opens, mV | -3.0 | -3.0 | -3.0 | -2.9 |
-| Output common-mode ripple at 12 pF, 2 pF, mV | 2.65, 2.65 | 2.96, 2.96 | 2.99, 2.99 | 2.87, 2.88 |
-| The same after quarter bias until reset opens, mV | 132 | 138 | 119 | 142 |
+| Reference current from the bias generator, µA | 0.1007 | 0.0909 | 0.1124 | 0.1119 |
+| Loop gain, dB | 38.2 | 36.1 | 40.2 | 35.9 |
+| Phase margin, degrees | 92.4 | 96.9 | 91.1 | 91.7 |
+| Unity-loop-gain frequency, kHz | 338 | 248 | 499 | 400 |
+| Open-loop gain, dB | 62.1 | 59.9 | 64.2 | 59.8 |
+| Common-mode loop gain, dB | 51.2 | 49.2 | 53.0 | 48.7 |
+| Common-mode phase margin, degrees | 71.1 | 59.1 | 71.6 | 71.8 |
+| Common-mode unity-gain frequency, kHz | 2498 | 1931 | 3439 | 2482 |
+| Step time constant, ns | 479 | 703 | 317 | 389 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3243, 3343 | 4355, 4455 | 2092, 2192 | 2488, 2588 |
+| Current at full, quarter, standby bias, µA | 32.05, 9.22, 0.59 | 27.08, 8.46, 1.42 | 39.18, 11.06, 0.33 | 46.52, 18.36, 7.70 |
+| Bias lines within 1 % after quarter to full, standby to full, µs | 10.4, 10.1 | 10.4, 10.0 | 10.4, 10.1 | 10.3, 10.0 |
+| Outputs' common mode after reset opens, mV | -3.0 | -3.1 | -2.8 | -2.7 |
+| Output common-mode ripple at 12 pF, 2 pF, mV | 2.61, 2.61 | 2.75, 2.75 | 3.08, 3.08 | 2.93, 2.93 |
+| The same after quarter bias until reset opens, mV | 133 | 132 | 124 | 149 |
 
-On SKY130 all three OTA rows hold at every corner. On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 1.8 degrees at `slow_hot`. Both stand in `signoff/pending`.
+On SKY130 the loop gain and the phase margin hold at every corner. The common-mode phase margin (57.7 degrees) and the settling from the clamp edge (4799 ns) miss their rows at `slow_cold_low_supply`, where the bias generator gives 9 % less current than at typical. On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 0.9 degrees at `slow_hot`. Every miss stands in `signoff/pending`. Against the earlier runs with a fixed 0.1 µA reference, `slow_hot` settles 363 ns (SKY130) and 109 ns (SG13G2) later, because the bias generator follows the resistor's corner there.
 
-The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above the four came within 3.6 %, 0.3 %, 2.6 % and 5.1 % on SKY130, and within 0.1 %, 1.7 %, 3.0 % and 15.0 % on SG13G2. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
+The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above, which feed the OTA the bias generator's 0.1007 µA at typical, the four came within 3.0 %, 1.0 %, 3.3 % and 5.0 % on SKY130, and within 0.5 %, 1.3 %, 3.6 % and 15.0 % on SG13G2, against the devices that the OTA is drawn to. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
 
 #### What the OTA showed of the plan
 
@@ -370,7 +372,7 @@ The bias generator gives the OTA its reference current and the front end its two
 | `VCMO` | output | Output common mode, half of `VDD` |
 | `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 
-The bias resistor sets the current's temperature coefficient, so it is chosen for it. On SKY130 it is `res_high_po`, 29 segments of 0.35 µm by 50 µm, whose body card (tc1 0.514e-3/K about 30 °C) makes the current about 4 % stronger at -40 °C than at 85 °C, and ngspice applies that card. `res_xhigh_po` alone would make the current 15 % weaker at -40 °C and 16 % stronger at 85 °C by its card (tc1 -2.47e-3/K), which slows the OTA's settling at the cold crossing and raises the current at the hot one, and ngspice would show neither. On SG13G2 it is `rppd`, 39 segments of 0.5 µm by 50 µm, which is nearly flat (tc1 1.7e-4/K). The divider is drawn of the high-sheet resistor of each kit (`res_xhigh_po` and `rhigh`, 50 nA from `VREF`), whose coefficient cancels in its ratio, so that it takes little area.
+The bias resistor sets the current's temperature coefficient, so it is chosen for it. On SKY130 it is `res_high_po`, 15 segments of 0.35 µm by 100 µm, whose body card (tc1 0.514e-3/K about 30 °C) makes the current about 4 % stronger at -40 °C than at 85 °C, and ngspice applies that card. `res_xhigh_po` alone would make the current 15 % weaker at -40 °C and 16 % stronger at 85 °C by its card (tc1 -2.47e-3/K), which slows the OTA's settling at the cold crossing and raises the current at the hot one, and ngspice would show neither. On SG13G2 it is `rppd`, 13 segments of 0.5 µm by 150 µm, which is nearly flat (tc1 1.7e-4/K). The divider is drawn of the high-sheet resistor of each kit (`res_xhigh_po` in 40 segments of 100 µm and `rhigh` in 50 segments of 150 µm, 50 nA from `VREF`), whose coefficient cancels in its ratio, so that it takes little area. The segments are long because every segment adds nodes and coupling to the extracted netlist. With 50 µm segments the extracted SG13G2 cell carried about 2,000 coupling capacitors, and ngspice took 60.5 s for the first 3 µs of the `ota` bench at typical, against 5.9 s with 150 µm segments and 2.5 s without the bias generator (2026-12-21, one run each).
 
 `VCMI` is a unity-gain follower of `vcr` with a PMOS input pair in a well of its own. `VCMO` is a follower with an NMOS pair of the midpoint of two equal PMOS diodes between `VDD` and `VSS`, each in a well of its own so that neither has body effect, and the midpoint is filtered by a MOS capacitor against the supply's ripple. Each follower runs on 25 nA.
 
@@ -404,7 +406,7 @@ A device that the template gains must be named in a ring of `guards.toml`. `ORDE
 
 `tubcap/layout/resistor.py` draws a chain of equal straight segments from the kit's own generator, and each segment is a device of its own that matches one card of the schematic. The segments stand side by side and run up and down in turn, so that neighbours in the series are joined by metal 1 across their heads at alternate ends. The first part of a chain (`RDTOP` in the divider) takes the middle columns. Each later part is split into two halves, one on each side of the parts before it, so that its centroid lies on the first part's and the taps `vcr` and `vfr` hold their fractions of `VREF` under a linear gradient. The series jumps once in each later part, from the outer end of its first half to the inner end of its second, on a routed track. The chain's ends and the nodes between its parts get pins for the channel router. No dummy segments are drawn.
 
-A part of odd count puts its larger half on the side where it starts, and the recipe prints each part's centroid in columns from the first part's. With the sizes of 2026-12-21, the SG13G2 divider's `RDBOT` of 15 segments lies 5 columns (3.5 µm) from the centroid of `RDTOP`, and every other part lies on it.
+A part of odd count puts its larger half on the side where it starts, and the recipe prints each part's centroid in columns from the first part's. With the sizes of 2026-12-21 the parts of 5 segments have odd counts: on SKY130 `RDMID` and `RDBOT` lie 3.5 columns either side of the centroid of `RDTOP`, and on SG13G2 `RDBOT` lies 5 columns from it, while `RDMID` lies on it.
 
 The generators' options and the spacings, with the rules that set them, are in the `[resistor]` tables of the kit files. On SG13G2, Magic writes `rppd` and `rhigh` without EXTBlock (111/0) and `rhigh` without nSD (7/0), and Magic's own GDS reader then finds no resistor. The recipe therefore copies the pSD that Magic writes over each chain onto those layers (`resistor.add_layers`). It fails when that pSD reaches more than `copy_margin` past the chain, which would mean that it had merged with a neighbour's pSD.
 
@@ -412,16 +414,47 @@ On SKY130 a resistor's body is drawn on poly, so the ring and shield check cuts 
 
 #### Results
 
-The figures below come from `signoff run -v CONFIG --only drc,lvs,pex` on `signoff/cap_afe_sky130.toml` and `signoff/cap_afe_sg13g2.toml`, `python3 -m tubcap.checks --cell bias_generator` on both kits and `python3 -m tubcap.lvs --kit sg13g2 --cell bias_generator`, all run on 2026-12-21 on the same drawing. Every check passed.
+The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` of 2026-12-21, on the extracted layout without mismatch, and from `python3 -m tubcap.checks --cell bias_generator` on both kits and `python3 -m tubcap.lvs --kit sg13g2 --cell bias_generator` on the same drawing. DRC, LVS, the ring check and the KLayout LVS passed, and every row of the bias generator holds at every corner.
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| Area | 22,509 µm² | 26,485 µm² |
-| Wiring capacitance | 2459 fF | 2708 fF |
-| Devices matched by Netgen, with 7 ports | 160 | 241 |
-| Of which resistor segments (bias resistor, divider) | 109 (29, 80) | 189 (39, 150) |
-| Devices matched by the KLayout deck, after it joins series and parallel devices | no deck | 42 |
-| Rings passed by the ring check | 7 of 7 | 7 of 7 |
+| Area | 46,969 µm² | 47,497 µm² |
+| Wiring capacitance | 3234 fF | 3086 fF |
+| Devices matched by Netgen, with 7 ports | 118 | 124 |
+| Of which resistor segments (bias resistor, divider) | 55 (15, 40) | 63 (13, 50) |
+| Devices matched by the KLayout deck, after it joins series and parallel devices | no deck | 47 |
+| Rings passed by the ring check | 8 of 8 | 8 of 8 |
+| `IOTA` over 40 mismatch samples at typical, mean and three sigma from the hand value | +1.11 %, 3.57 % | -0.24 %, 2.64 % |
+
+| SKY130 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` | `slow_cold_low_supply` |
+|---|---|---|---|---|---|
+| Output current `IOTA`, µA | 0.1007 | 0.0883 | 0.1178 | 0.1102 | 0.0915 |
+| Hand value, µA | 0.0995 | 0.0875 | 0.1161 | 0.1092 | 0.0930 |
+| `IOTA` against the hand value, % | +1.17 | +0.92 | +1.47 | +0.95 | -1.59 |
+| `ICMP`, µA | 0.0269 | 0.0243 | 0.0299 | 0.0300 | 0.0240 |
+| Current from `VDD` and `VREF`, with the outputs' and without, µA | 0.386, 0.259 | 0.357, 0.244 | 0.426, 0.278 | 0.446, 0.306 | 0.332, 0.217 |
+| `VCMI` from 0.3 V, `VCMO` from half of `VDD`, mV | +1.04, -0.19 | +0.63, -0.11 | +1.46, -0.37 | +0.49, -0.08 | +1.65, -1.35 |
+| Start-up after the 1 µs and 1 ms ramps, µs | 50.3, 0.0 | 59.7, 0.0 | 37.5, 0.0 | 49.4, 0.0 | 47.7, 0.0 |
+| Start-up failures | 0 | 0 | 0 | 0 | 0 |
+| Ripple of `IOTA` with 20 mV of 1 MHz on `VDD`, % | 1.62 | 1.86 | 1.43 | 1.46 | 1.88 |
+| Wander of `IOTA` over 50 µs, % | 0.004 | 0.005 | 0.002 | 0.003 | 0.004 |
+
+| SG13G2 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` |
+|---|---|---|---|---|
+| Output current `IOTA`, µA | 0.1007 | 0.0909 | 0.1124 | 0.1119 |
+| Hand value, µA | 0.1008 | 0.0906 | 0.1130 | 0.1108 |
+| `IOTA` against the hand value, % | -0.13 | +0.33 | -0.57 | +1.08 |
+| `ICMP`, µA | 0.0252 | 0.0229 | 0.0281 | 0.0281 |
+| Current from `VDD` and `VREF`, with the outputs' and without, µA | 0.394, 0.268 | 0.345, 0.231 | 0.466, 0.325 | 0.459, 0.319 |
+| `VCMI` from 0.3 V, `VCMO` from half of `VDD`, mV | -0.61, +0.15 | -0.77, +2.37 | -0.49, -4.74 | -1.41, -10.22 |
+| Start-up after the 1 µs and 1 ms ramps, µs | 60.0, 0.0 | 72.1, 0.0 | 48.7, 0.0 | 59.1, 0.0 |
+| Start-up failures | 0 | 0 | 0 | 0 |
+| Ripple of `IOTA` with 20 mV of 1 MHz on `VDD`, % | 1.00 | 1.11 | 0.90 | 0.88 |
+| Wander of `IOTA` over 50 µs, % | 0.021 | 0.021 | 0.021 | 0.024 |
+
+The current follows its hand value within 1.6 % at every corner, so it spreads with the resistor's corner and little else: 0.088 µA to 0.118 µA on SKY130 and 0.091 µA to 0.112 µA on SG13G2. The start-up after the 1 µs ramp takes 38 µs to 72 µs, most of it the master line's settling with its decoupling, and after the 1 ms ramp the current is there when the ramp ends. The ripple of the reference current is 1.4 % to 1.9 % on SKY130 and about 1 % on SG13G2 after extraction, against 0.2 % to 0.6 % on the schematic, and no row holds it yet. `VCMI` and `VCMO` don't come back within 1 mV in the 95 µs of the recovery run at any corner, which `signoff/pending` lists.
+
+The current over temperature, for the choice and for `res_xhigh_po` alone, was run once outside the configurations with the `bias_spread` bench on the schematic at each process and resistor corner (2026-12-21, at 1.8 V and 1.2 V). At tt with typical resistors SKY130 gives 0.1050 µA, 0.1032 µA and 0.1007 µA at -40 °C, 27 °C and 85 °C, and SG13G2 0.1010 µA, 0.1003 µA and 0.0999 µA. At the other process and resistor corners the current stays within 2.2 % of its hand value at each temperature, so it moves with the resistor's corner and keeps the slope. `res_xhigh_po` in place of `res_high_po` would give, by its body card, 0.849 and 1.155 times the current at 27 °C at -40 °C and 85 °C.
 
 ### Crossings
 
