@@ -5,7 +5,7 @@ import copy
 import pytest
 
 from tubcap import ROOT, kits, netlist
-from tubcap.layout import devices, guard, pair, route, row
+from tubcap.layout import cell, devices, guard, pair, route, row
 from tubcap.layout.magic import UNIT, Box, MagicError, Script, fresh, merged, read_mag, rules, run, snap
 
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -171,6 +171,56 @@ def test_pair_units_around_the_tail():
     tail = [make({"name": "T_1"}), make({"name": "T_2"})]
     drawn = pair.units(cards("A", 2), cards("B", 2), "VSS", make, tail)
     assert [one.name for one in drawn] == ["DUMMY_LEFT", "A_1", "B_1", "T_1", "T_2", "B_2", "A_2", "DUMMY_RIGHT"]
+
+
+def transistor(name):
+    return {"name": name, "kind": "nmos", "w": 4.0, "l": 1.0, "drain": "d", "gate": "g", "source": "s", "body": "VSS"}
+
+
+def stack_rings(pair_dummies=2, device_dummies=0):
+    return [guard.Ring("bias", "ptap", "VSS", ["MY", "MX"], dummies=device_dummies),
+            guard.Ring("input", "ptap", "VSS", ["MA", "MB"], dummies=pair_dummies)]
+
+
+def stack_cards():
+    return ([transistor("MX")] + [transistor(f"MY_{index}") for index in (2, 1)]
+            + [transistor(f"{side}_{index}") for side in ("MA", "MB") for index in (1, 2)])
+
+
+def test_cell_plan_orders_rows_and_pair():
+    blocks = cell.plan(stack_cards(), stack_rings(), ["MY", "MX"], ("MA", "MB"), "VSS")
+    names = [device.name for device in blocks[0].devices]
+    print(f"bias ring in row order: {names}")
+    assert names == ["MY_1", "MY_2", "MX"]
+    assert blocks[1].rows is not None and not blocks[1].devices
+    assert [device.name for device in cell.dummies(blocks)] == ["DUMMY_1_LEFT", "DUMMY_1_RIGHT"]
+
+
+@pytest.mark.parametrize("rings, cards, message", [
+    (stack_rings(pair_dummies=1), stack_cards(), "1 dummies, and the pair needs two a row"),
+    (stack_rings(pair_dummies=0), stack_cards(), "0 dummies, and the pair needs two a row"),
+    (stack_rings(device_dummies=2), stack_cards(), "declares 2 dummies and holds none"),
+    ([guard.Ring("all", "ptap", "VSS", ["MX", "MY", "MA", "MB"], dummies=2)], stack_cards(), "holds the input pair and must hold nothing"),
+    (stack_rings(), stack_cards() + [transistor("MZ")], "MZ must lie in exactly one ring"),
+    (stack_rings() + [guard.Ring("again", "ptap", "VSS", ["MX"])], stack_cards(), "MX must lie in exactly one ring"),
+    (stack_rings()[:1], stack_cards()[:3], "the input pair MA and MB must lie in a ring of its own"),
+])
+def test_cell_plan_refuses(rings, cards, message):
+    print(f"expecting: {message}")
+    with pytest.raises(ValueError, match=message):
+        cell.plan(cards, rings, ["MY", "MX"], ("MA", "MB"), "VSS", called="input pair")
+
+
+@pytest.mark.parametrize("width, rows", [(6.0, [["A_1", "A_2", "A_3"], ["B", "C_1", "C_2"]]),
+                                         (4.0, [["A_1", "A_2"], ["A_3", "B"], ["C_1", "C_2"]])])
+def test_cell_split_keeps_short_stacks_whole(width, rows):
+    from types import SimpleNamespace
+
+    found = [devices.Device(name, "nmos", 2.0, 1.0, "d", "g", "s", "VSS") for name in ("A_1", "A_2", "A_3", "B", "C_1", "C_2")]
+    shapes = {found[0].key: SimpleNamespace(box=Box(0, 0, 2.0, 1.0))}
+    lines = [[device.name for device in line] for line in cell.split(found, shapes, width, 0.0)]
+    print(f"rows about {width} um wide: {lines}")
+    assert lines == rows
 
 
 def mirrored_pins(shift=0.0):

@@ -1,13 +1,11 @@
 """Folded-cascode OTA layout"""
 
 import math
-import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from tubcap import kits, netlist
-from tubcap.layout import capacitors, devices, guard, pair, route, row
-from tubcap.layout.magic import UNIT, Box, Script, fresh, rules, run, snap, span
+from tubcap.layout import capacitors, cell, devices, guard, pair
+from tubcap.layout.magic import Script, fresh, rules, snap
 
 CELL = "folded_cascode_ota"
 KITS = ("sky130", "sg13g2")
@@ -46,297 +44,16 @@ def bus_place(net):
     return (1, 0, net)
 
 
-ROUTE = ("via1", "via2", "via2_end", "via2_m3", "column", "column_pitch", "track_width", "track_pitch", "device_gap", "channel_gap")
-
-
-def drawn(card):
-    return devices.Device(card["name"], card["kind"], card["w"], card["l"], card["drain"], card["gate"], card["source"], card["body"])
-
-
-def group_of(name):
-    """The device or stack that a unit or a stack's device belongs to, and its number there."""
-    if match := re.fullmatch(r"(.*)_(\d+)", name):
-        return match.group(1), int(match.group(2))
-    return name, 0
-
-
-def place_key(card, position):
-    """Where a card goes along its ring's rows: by its device or stack in ORDER, then by unit or series number."""
-    name, number = group_of(card["name"])
-    return (ORDER.index(name) if name in ORDER else len(ORDER), name, number, position)
-
-
-def members(cards, rings):
-    """{ring name: cards in row order} for the rings of devices, with every card in exactly one.
-
-    A series stack's devices are named as units of the stack, so a ring that names the stack takes them all.
-    """
-    found = {ring.name: [] for ring in rings}
-    for position, card in enumerate(cards):
-        owners = [ring.name for ring in rings if card["name"] in ring.encloses or card["unit_of"] in ring.encloses]
-        if len(owners) != 1:
-            raise ValueError(f"{card['unit_of'] or card['name']} must lie in exactly one ring of devices")
-        found[owners[0]].append((place_key(card, position), card))
-    return {name: [card for _, card in sorted(pairs, key=lambda one: one[0])] for name, pairs in found.items()}
-
-
-def is_pair(card):
-    return card["unit_of"] in PAIR or card["name"] in PAIR
-
-
-def pair_rows(cards, ring):
-    """The pair's units in as many rows as the ring declares dummies for, one at each end of a row."""
-    if ring.dummies % 2 or not ring.dummies:
-        raise ValueError(f"ring {ring.name} declares {ring.dummies} dummies, and the pair needs two a row")
-    sides = [[card for card in cards if card["unit_of"] == side or card["name"] == side] for side in PAIR]
-    return pair.rows(*sides, ring.dummies // 2, COMMON, drawn)
-
-
 def plan(cards, rings):
     """Each ring of devices with what it holds: rows of devices, or the input pair's rows."""
-    found = []
-    held = members(cards, rings)
-    for ring in rings:
-        if any(is_pair(card) for card in held[ring.name]):
-            if not all(is_pair(card) for card in held[ring.name]):
-                raise ValueError(f"ring {ring.name} holds the input pair and must hold nothing else")
-            found.append(Block(ring, rows=pair_rows(held[ring.name], ring)))
-        else:
-            if ring.dummies:
-                raise ValueError(f"ring {ring.name} declares {ring.dummies} dummies and holds none")
-            found.append(Block(ring, devices=[drawn(card) for card in held[ring.name]]))
-    if sum(block.rows is not None for block in found) != 1:
-        raise ValueError(f"the input pair {' and '.join(PAIR)} must lie in a ring of its own")
-    return found
+    return cell.plan(cards, rings, ORDER, PAIR, COMMON, called="input pair")
 
 
 def dummies(kit_name, guards=HERE / "guards.toml"):
     """The devices that the layout draws and the schematic doesn't: the dummies at the pair's row ends."""
     cards = netlist.transistors(netlist.render_cell(CELL, kit_name), kit_name)
     around_devices, _ = guard.split(guard.declared(guards))
-    blocks = plan(cards, around_devices)
-    return [device for block in blocks if block.rows for line in block.rows.devices for device in line if device.name.startswith("DUMMY")]
-
-
-def split(devices, shapes, width, gap):
-    """Rows of devices about width wide, broken between devices and stacks where that can be done."""
-    def extent(line):
-        return sum(shapes[device.key].box.width + gap for device in line)
-
-    groups = []
-    for device in devices:
-        if groups and group_of(groups[-1][-1].name)[0] == group_of(device.name)[0]:
-            groups[-1].append(device)
-        else:
-            groups.append([device])
-    count = max(1, math.ceil(extent(devices) / width))
-    target = extent(devices) / count
-    lines = [[]]
-    for group in groups:
-        for device in group if extent(group) > target else [group]:
-            piece = device if isinstance(device, list) else [device]
-            if lines[-1] and extent(lines[-1]) + extent(piece) / 2 > target:
-                lines.append([])
-            lines[-1].extend(piece)
-    return lines
-
-
-@dataclass
-class Block:
-    """A ring of devices and what it holds: rows of devices (lines) or the input pair."""
-
-    ring: guard.Ring
-    devices: list = field(default_factory=list)
-    rows: pair.Rows = None
-    lines: list = field(default_factory=list)
-
-    @property
-    def every(self):
-        return self.devices + ([device for line in self.rows.devices for device in line] if self.rows else [])
-
-    def nets(self):
-        """The nets of each row that is routed on its own."""
-        lines = [[device for line in self.rows.devices for device in line]] if self.rows else self.lines
-        return [{net for device in line for net in (device.drain, device.gate, device.source)} for line in lines]
-
-
-@dataclass
-class Drawn:
-    """A drawn block: its ring's outer box, its tracks, its placed devices and where it meets the buses."""
-
-    outer: Box
-    tracks: dict
-    placed: list
-    ties: list
-    taps: list
-
-
-def _spacing(kit):
-    return rules(kit, "ring", ("tap_to_well",))["tap_to_well"]
-
-
-def route_row(script, kit, devices, shapes, shift, buses):
-    """One row of devices routed in its own channels, each bus net also to its bus column.
-
-    A net that has a bus gets one more pin on the bus column, on the side where its own pins go, so that
-    its track reaches the bus and no other net shares that track beyond it.
-    Returns (placed devices, tracks, the box that the row and its channels take up, [(net, y)] at the buses).
-    """
-    rule = rules(kit, "route", ROUTE)
-    placed = [row.Placed(one.device, one.shape, one.x, snap(one.y + shift))
-              for one in row.place(devices, shapes, 0.0, rule["device_gap"])]
-    box = row.outline(placed)
-    top, bottom, right = snap(box.y1 + rule["channel_gap"]), snap(box.y0 - rule["channel_gap"]), snap(box.x1)
-
-    # gather the pins and one more for each bus net
-    pins = [route.Pin(pin.net, snap(pin.x), snap(pin.y), pin.side) for one in placed for pin in one.pins(kit)]
-    sides = {}
-    for pin in pins:
-        sides.setdefault(pin.net, set()).add(pin.side)
-    extra = [route.Pin(net, buses[net], top if "up" in found else bottom, "up" if "up" in found else "down")
-             for net, found in sides.items() if net in buses]
-    tracks = route.route(script, kit, pins + extra, top, bottom, right)
-
-    every = [track for boxes in tracks.values() for track in boxes]
-    joined = sum(len(found) == 2 for found in sides.values())
-    taken = Box(box.x0, min(box.y0, *(track.y0 for track in every)), snap(right + rule["column_pitch"] * (joined + 1)),
-                max(box.y1, *(track.y1 for track in every)))
-    taps = [(net, track.cy) for net, boxes in tracks.items() if net in buses for track in boxes if track.x1 >= buses[net]]
-    return placed, tracks, taken, taps
-
-
-def draw_rows(script, kit, block, shapes, shift, buses):
-    """The ring's rows stacked upwards from shift, each in its own channels, and the ring around them."""
-    rule = rules(kit, "route", ROUTE)
-    space = rule["track_pitch"] - rule["track_width"]
-    placed, tracks, taps, taken = [], {}, [], []
-    level = None
-    for line in block.lines:
-        trial = route_row(Script("scratch"), kit, line, shapes, 0.0, buses)[2]
-        base = 0.0 if level is None else snap(level + rule["track_pitch"] - trial.y0)
-        found = route_row(script, kit, line, shapes, snap(shift + base), buses)
-        placed += found[0]
-        for net, boxes in found[1].items():
-            tracks.setdefault(net, []).extend(boxes)
-        taken.append(found[2])
-        taps += found[3]
-        level = found[2].y1 - shift
-    outline = span(*taken)
-    inner = Box(snap(outline.x0 - _spacing(kit)), snap(outline.y0 - space), outline.x1, snap(outline.y1 + space))
-    outer, ties = guard.draw(script, kit, block.ring, inner, ("right",))
-    return Drawn(outer, tracks, placed, ties, taps)
-
-
-def draw_pair(script, kit, block, shapes, shift, buses):
-    """The input pair's rows in their ring, with one track of each bus net run on to its bus column."""
-    layers = rules(kit, "layers", {"m3": str})
-    rule = rules(kit, "route", ROUTE)
-    end = rule["via2"] / 2 + rule["via2_m3"]
-    drawn_pair = pair.draw(script, kit, block.rows, shapes, 0.0, shift, taps=True)
-    outer, ties = guard.draw(script, kit, block.ring, drawn_pair.outline.grown(_spacing(kit)), ("right",))
-    taps = []
-    for net, boxes in drawn_pair.tracks.items():
-        if net not in buses:
-            continue
-        track = max(boxes, key=lambda box: box.x1)
-        clash = [other for other, found in drawn_pair.tracks.items() if other != net
-                 and any(one.x0 > track.x1 and one.y0 < track.y1 + 1e-6 and track.y0 < one.y1 + 1e-6 for one in found)]
-        if clash:
-            raise ValueError(f"the pair's track of {net} can't reach its bus past the track of {clash[0]}")
-        script.paint(layers["m3"], Box(track.x0, track.y0, snap(buses[net] + end), track.y1))
-        route._via2(script, kit, buses[net], track.cy)
-        taps.append((net, track.cy))
-    return Drawn(outer, drawn_pair.tracks, drawn_pair.placed, ties, taps)
-
-
-def draw_block(script, kit, block, shapes, shift, buses):
-    return (draw_pair if block.rows else draw_rows)(script, kit, block, shapes, shift, buses)
-
-
-def tie(script, kit, net, x, y, bus):
-    """Tie a ring's corner to its net's bus with a via stack and a metal 3 stub.
-
-    The vias stand on a metal 2 strip along the ring as long as the mirror's, which gives it metal 2's least area.
-    """
-    rule = rules(kit, "route", ROUTE)
-    end = rule["via2"] / 2 + rule["via2_m3"]
-    length = rules(kit, "mirror", ("tie_length",))["tie_length"]
-    script.paint(kit["layers"]["m2"], Box(snap(x - rule["column"] / 2), snap(y - length / 2), snap(x + rule["column"] / 2), snap(y + length / 2)))
-    route._via1(script, kit, x, y)
-    route._via2(script, kit, x, y)
-    script.paint(kit["layers"]["m3"], Box(snap(x - end), snap(y - rule["track_width"] / 2), snap(bus + end), snap(y + rule["track_width"] / 2)))
-    route._via2(script, kit, bus, y)
-
-
-def drop(script, kit, layer, x, y):
-    """Join a track on layer to the metal 2 bus column under it at (x, y)."""
-    layers = kit["layers"]
-    rule = rules(kit, "route", ("track_width", "track_least"))
-    if layer == layers["m2"]:
-        return
-    if layer not in (layers["m3"], layers["m4"]):
-        raise ValueError(f"no via stack from {layer} down to {layers['m2']}")
-    half = rule["track_least"] / 2
-    script.paint(layers["m3"], Box(snap(x - half), snap(y - rule["track_width"] / 2), snap(x + half), snap(y + rule["track_width"] / 2)))
-    if layer == layers["m4"]:
-        via = rules(kit, "shield", {"via3": dict})["via3"]
-        size = via["size"] / 2
-        script.paint(layers["m4"], Box(x - size - via["upper"], y - size - via["upper"], x + size + via["upper"], y + size + via["upper"]))
-        script.paint(layers["via3"], Box(x - size, y - size, x + size, y + size))
-    route._via2(script, kit, x, y)
-
-
-def draw_caps(script, kit, cards, folder, x, y, buses):
-    """The sense capacitors left to right from x, above y, each plate dropped to its net's track below them.
-
-    The tracks run right to the buses. On a kit whose tracks are metal 2 like the buses, the net whose bus
-    lies furthest right takes the highest track, so that no track crosses another net's bus.
-    Returns {net: track y}.
-    """
-    sides = {(card["w"], card["l"]) for card in cards}
-    if len(sides) != 1 or len(set(next(iter(sides)))) != 1:
-        raise ValueError(f"the capacitors must all be one square, not {sorted(sides)}")
-    side = next(iter(sides))[0]
-    array = capacitors.array_rules(kit)
-    unit = capacitors.generate_unit(kit, side, folder)
-    on_grid = capacitors.on_grid
-
-    # stack the tracks under the units, the furthest bus highest
-    nets = sorted({net for card in cards for net in (card["top"], card["bottom"])}, key=lambda net: -buses[net])
-    pad = max(array["bottom_width"], array["top_via_size"] + 2 * array["via_enclosure"])
-    pitch = array["track_pitch"]
-    pad_y = on_grid(y + array["track_width"] / 2 + len(nets) * pitch)
-    track_y = {net: on_grid(pad_y - (index + 1) * pitch) for index, net in enumerate(nets)}
-    base = on_grid(pad_y + pad / 2 + array["clearance"] - unit.plate.y0)
-    step = on_grid(unit.plate.width + array["unit_gap"])
-
-    # place each unit and drop its plates
-    risers = []
-    for index, card in enumerate(cards):
-        origin = on_grid(x + index * step - unit.plate.x0)
-        script.add(f"box values {origin:g}um {base:g}um {origin:g}um {base:g}um")
-        script.add(f"getcell {unit.cell} child 0 0")
-        top_x = on_grid(origin + unit.contact.cx)
-        bottom_x = on_grid(origin + unit.plate.x1 - array["bottom_width"] / 2 - array["bottom_inset"])
-        half = array["top_width"] / 2
-        script.paint(array["top"], Box(top_x - half, pad_y - half, top_x + half, base + unit.contact.y0 + array["top_overlap"]))
-        half = array["bottom_width"] / 2
-        script.paint(array["bottom"], Box(top_x - half, track_y[card["top"]] - half, top_x + half, pad_y + pad / 2))
-        script.paint(array["top_via"], Box(top_x - array["top_via_size"] / 2, pad_y - array["top_via_size"] / 2,
-                                           top_x + array["top_via_size"] / 2, pad_y + array["top_via_size"] / 2))
-        script.paint(array["bottom"], Box(bottom_x - half, track_y[card["bottom"]] - half, bottom_x + half, base + unit.plate.y0 + array["bottom_overlap"]))
-        risers += [(card["top"], top_x), (card["bottom"], bottom_x)]
-
-    # lay the tracks out to the buses
-    half, size = array["track_width"] / 2, array["bottom_via_size"] / 2
-    for net, riser_x in risers:
-        script.paint(array["bottom_via"], Box(riser_x - size, track_y[net] - size, riser_x + size, track_y[net] + size))
-    for net in nets:
-        start = min(riser_x for one, riser_x in risers if one == net)
-        end = buses[net] + rules(kit, "route", ("column",))["column"] / 2
-        script.paint(array["track"], Box(on_grid(start - pad / 2), track_y[net] - half, snap(end), track_y[net] + half))
-        drop(script, kit, array["track"], buses[net], track_y[net])
-    return track_y
+    return cell.dummies(plan(cards, around_devices))
 
 
 def build(kit_name, folder, guards=HERE / "guards.toml"):
@@ -353,9 +70,8 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
         raise ValueError("only one ring may enclose rings, and it must enclose them all")
     shapes = devices.generate(kit, [device for block in blocks for device in block.every], folder)
 
-    rule = rules(kit, "route", ROUTE)
+    rule = rules(kit, "route", cell.ROUTE)
     gap = rules(kit, "ring", ("block_space",))["block_space"]
-    spacing = _spacing(kit)
 
     # split the rings into rows of one width, so that the cell is about as tall as it is wide
     length = sum(shapes[device.key].box.width + rule["device_gap"] for block in blocks for device in block.devices)
@@ -365,89 +81,22 @@ def build(kit_name, folder, guards=HERE / "guards.toml"):
     width = max(math.sqrt(length * height + pair_box.width * pair_box.height + len(caps) * side * side * 2), pair_box.width)
     for block in blocks:
         if not block.rows:
-            block.lines = split(block.devices, shapes, width, rule["device_gap"])
+            block.lines = cell.split(block.devices, shapes, width, rule["device_gap"])
 
-    # give a bus to every net that two rows share and to every ring's net
-    uses = {}
-    for index, block in enumerate(blocks):
-        for number, nets in enumerate(block.nets()):
-            for net in nets:
-                uses.setdefault(net, set()).add((index, number))
-        for net in {block.ring.net, block.ring.well_net} - {""}:
-            uses.setdefault(net, set()).add((index, "ring"))
-    for card in caps:
-        for net in (card["top"], card["bottom"]):
-            uses.setdefault(net, set()).add("caps")
-    ring_nets = {ring.net for ring in around_devices + around_rings} | {ring.well_net for ring in around_devices if ring.well_net}
-    bus_nets = sorted((net for net in uses if len(uses[net]) > 1 or net in ring_nets), key=bus_place)
-
-    # measure each block with the buses far right, then stack the blocks upwards
-    far = {net: snap(1e4 + index * rule["column_pitch"]) for index, net in enumerate(bus_nets)}
-    shifts, level = [], None
-    for block in blocks:
-        outer = draw_block(Script("scratch"), kit, block, shapes, 0.0, far).outer
-        shift = 0.0 if level is None else snap(level + gap - outer.y0)
-        shifts.append(shift)
-        level = outer.y1 + shift
-
-    # draw the blocks with the buses right of the substrate ring
+    # stack the blocks with a bus for every net that two rows share and for every ring's net
+    ring_nets, bus_nets = cell.bus_nets(blocks, caps, around_devices, around_rings, bus_place)
     script = Script(CELL)
-    measured = [draw_block(Script("scratch"), kit, block, shapes, shift, far).outer for block, shift in zip(blocks, shifts)]
-    inner = span(*measured).grown(spacing)
-    outer = guard.draw(Script("scratch"), kit, around_rings[0], inner)[0] if around_rings else span(*measured)
-    start = snap(outer.x1 + rule["channel_gap"])
-    buses = {net: snap(start + index * rule["column_pitch"]) for index, net in enumerate(bus_nets)}
-    results = [draw_block(script, kit, block, shapes, shift, buses) for block, shift in zip(blocks, shifts)]
-    ties = [tie for result in results for tie in result.ties]
-    if around_rings:
-        outer, found = guard.draw(script, kit, around_rings[0], inner, ("right",))
-        ties += found
-
-    # tie the rings to their buses
-    taps = {net: [] for net in bus_nets}
-    for result in results:
-        for net, y in result.taps:
-            taps[net].append(y)
-    for net, x, y in ties:
-        tie(script, kit, net, x, y, buses[net])
-        taps[net].append(y)
+    results, buses, outer, taps = cell.draw_stack(script, kit, blocks, shapes, bus_nets, around_rings[0] if around_rings else None)
 
     # draw the sense capacitors above and drop them to their buses
     if caps:
-        for net, y in draw_caps(script, kit, caps, folder, 0.0, snap(outer.y1 + capacitors.array_rules(kit)["clearance"]), buses).items():
+        for net, y in cell.draw_caps(script, kit, caps, folder, 0.0, snap(outer.y1 + capacitors.array_rules(kit)["clearance"]), buses).items():
             taps[net].append(y)
 
-    # run each bus column over its taps
-    half = rule["column"] / 2
-    reach = rule["via2"] / 2 + rule["via2_end"]
-    for net, ys in taps.items():
-        if not ys:
-            raise ValueError(f"the bus of {net} meets nothing")
-        script.paint(kit["layers"]["m2"], Box(buses[net] - half, snap(min(ys) - reach), buses[net] + half, snap(max(ys) + reach)))
-
-    # label the ports on their leftmost tracks
-    tracks = {}
-    for result in results:
-        for net, boxes in result.tracks.items():
-            tracks.setdefault(net, []).extend(boxes)
-    for index, port in enumerate(PORTS, start=1):
-        if port not in tracks:
-            raise ValueError(f"the port {port} has no track to be labelled on")
-        track = min(tracks[port], key=lambda box: (box.x0, box.y0))
-        script.label(port, kit["layers"]["m3"], Box(track.x0, track.y0, track.x0 + 0.3, track.y1), index)
-
-    # name the ring nets that are no ports, as the ring check finds a ring's net by its label
-    for net in sorted(ring_nets - set(PORTS)):
-        track = min(tracks[net], key=lambda box: (box.x0, box.y0))
-        script.label(net, kit["layers"]["m3"], Box(track.x0, track.y0, track.x0 + 0.3, track.y1))
-
-    # place the devices and write the GDS
-    for result in results:
-        row.script_instances(script, result.placed, 1 / UNIT)
-    script.add(f"save {CELL}")
-    script.add(f"gds write {CELL}.gds")
-    run(kit, script, folder, "layout")
-    right = max(buses.values()) + half
+    # run the bus columns, label the ports and the ring nets, and write the GDS
+    right = cell.draw_buses(script, kit, buses, taps)
+    cell.label(script, kit, results, PORTS, ring_nets)
+    path = cell.save(kit, script, folder, results)
     print(f"{kit.name}: {CELL} {len(blocks)} rings, {len(bus_nets)} buses, "
           f"{right - min(outer.x0, 0.0):.1f} by {outer.y1 - outer.y0:.1f} um before the capacitors", flush=True)
-    return folder / f"{CELL}.gds"
+    return path
