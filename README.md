@@ -39,20 +39,22 @@ Each sign-off run ends with its verdict on the last line. Only SIGNOFF PASS is s
 | SIGNOFF FAIL | A check failed that is not on the open-items list |
 | SIGNOFF ERROR | The configuration could not be read |
 
-A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints. Note that both empty `build/signoff/NAME/`, and the slow test that reads the OTA's figures fails until a `signoff run` with its spec check has filled it again. Give `signoff sim` a folder of its own with `--out` to keep the last sign-off run. `make crossings` runs the comparator and the OTA at the crossings of the specification's ranges (see below) and is not part of `make test`.
+A whole sign-off run takes minutes. While you work on one part, `signoff run CONFIG --only GROUP` runs some groups or checks, and `signoff sim CONFIG BENCH` prints all that a bench prints. Note that both empty `build/signoff/NAME/`, and the slow test that reads the OTA's figures fails until a `signoff run` with its spec check has filled it again. Give `signoff sim` a folder of its own with `--out` to keep the last sign-off run. `make crossings` runs the comparator, the OTA and the bias generator at the crossings of the specification's ranges (see below) and is not part of `make test`.
 
 ### Cost of the benches
 
-The table gives the cost of one run of each bench in the sign-off configurations, in core-seconds (user and system CPU time). `signoff` runs every deck in an ngspice of its own on one thread, once at each corner of the configuration, and the comparator also at 40 mismatch samples at typical. The corner figure is the typical corner's, and the sample figure is the mean of four samples. The OTA, the mirror and the array have no row with samples, so no sample of them is run. On SKY130 the four corners of the OTA cost the most, and on SG13G2 the 40 samples of the comparator.
+The table gives the cost of one run of each bench in the sign-off configurations, in core-seconds (user and system CPU time). `signoff` runs every deck in an ngspice of its own on one thread, once at each corner of the configuration, and the comparator and `bias_spread` also at 40 mismatch samples at typical. The corner figure is the typical corner's, and the sample figure is the mean of four samples. The OTA, the bias bench, the mirror and the array have no row with samples, so no sample of them is run. The SKY130 front end has five corners and the SG13G2 front end four, and the five corners of the SKY130 OTA cost the most.
 
 | Bench | Configurations | Runs in one sign-off | SKY130, per corner | SKY130, per sample | SG13G2, per corner | SG13G2, per sample |
 |---|---|---|---|---|---|---|
-| `comparator` | `cap_afe_KIT` | 4 corners, 40 samples | 8.0 | 8.2 | 18.6 | 18.0 |
-| `ota` | `cap_afe_KIT` | 4 corners | 199 | not run | 77.4 | not run |
+| `comparator` | `cap_afe_KIT` | each corner, 40 samples | 8.0 | 8.2 | 18.6 | 18.0 |
+| `ota` | `cap_afe_KIT` | each corner | 586 | not run | 220 | not run |
+| `bias` | `cap_afe_KIT` | each corner | 28.9 | not run | 41.0 | not run |
+| `bias_spread` | `cap_afe_KIT` | each corner, 40 samples | 1.7 | 1.7 | 0.9 | 0.9 |
 | `mirror` | `primitives_KIT` | 3 corners | 0.41 | not run | 0.45 | not run |
 | `array` | `primitives_KIT` | 3 corners | 0.83 | not run | 0.75 | not run |
 
-The report of a sign-off run gives each check's time but no time per run, so the runs were timed one at a time. On 2026-12-21, `signoff sim signoff/CONFIG.toml BENCH --corner typical -j 1 --out FOLDER` (with `--samples 0` and `--samples 4` for the comparator) wrote each run at commit 681a4be, and each run's deck (for the array, its command) was run again alone under `/usr/bin/time` with the sign-off's ngspice start-up file.
+The report of a sign-off run gives each check's time but no time per run, so the runs were timed one at a time. `signoff sim signoff/CONFIG.toml BENCH --corner typical -j 1 --out FOLDER` (with `--samples 0` and `--samples 4` for the comparator) wrote each run, and each run's deck (for the array, its command) was run again alone under `/usr/bin/time` with the sign-off's ngspice start-up file. The comparator, mirror and array were timed on 2026-12-21 at commit 681a4be, and the `ota`, `bias` and `bias_spread` benches on 2026-12-21 after the bias generator was drawn, while other runs shared the machine. The `ota` bench carries the extracted bias generator since then, which made it about three times as costly on both kits (199 and 77 core-seconds before).
 
 ## Hand sizing
 
@@ -458,7 +460,7 @@ The current over temperature, for the choice and for `res_xhigh_po` alone, was r
 
 ### Crossings
 
-The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` bench at the same corners and prints its figures to `build/crossings/KIT_ota.txt`, which the table does not hold yet. Run with `signoff sim` on 2026-12-21 outside the target, the OTA kept its loop gain and phase margin on both kits at every crossing, but its common-mode loop's phase margin fell to 58.4 degrees on SKY130 and 40.6 degrees on SG13G2 at `slow_cold_low_supply`, which `signoff/pending` lists.
+The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), fast devices at 85 °C with the passives low at the high supply (where the supply current is at its worst), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` and `bias` benches at the same corners and prints their figures to `build/crossings/KIT_ota.txt` and `build/crossings/KIT_bias.txt`, which the table does not hold yet. The slow, cold crossing at the low supply is also a corner of the SKY130 front-end configuration, where the OTA's common-mode phase margin and settling miss their rows (see folded_cascode_ota).
 
 <!-- crossings table: written by python3 -m tubcap.crossings in make crossings; edit the generator, not the table -->
 From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on the extracted comparator, one run a corner without mismatch.
@@ -485,7 +487,7 @@ Everything that the build and the sign-off write goes under `build/`, and the Py
 |---|---|
 | `build/KIT/CELL/CELL.gds` | Layout written by Magic in batch |
 | `build/sg13g2/CELL/klayout_lvs/` | The netlist in the SG13G2 deck's cards, and the kit's LVS run and report |
-| `build/crossings/KIT.txt` | What `signoff sim` printed in the last `make crossings` |
+| `build/crossings/KIT.txt`, `KIT_ota.txt`, `KIT_bias.txt` | What `signoff sim` printed for the comparator, the OTA and the bias generator in the last `make crossings` |
 | `build/KIT/` | Rendered cell netlists and benches |
 | `build/signoff/NAME/` | The last sign-off run of a configuration: `report.json` and each tool's script, command line and log |
 | `build/sizing/tables/KIT/` | The gm/ID tables, one CSV a device, process corner and temperature |
