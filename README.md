@@ -460,7 +460,7 @@ The current over temperature, for the choice and for `res_xhigh_po` alone, was r
 
 ### Crossings
 
-The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), fast devices at 85 °C with the passives low at the high supply (where the supply current is at its worst), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` and `bias` benches at the same corners and prints their figures to `build/crossings/KIT_ota.txt` and `build/crossings/KIT_bias.txt`, which the table does not hold yet. The slow, cold crossing at the low supply is also a corner of the SKY130 front-end configuration, where the OTA's common-mode phase margin and settling miss their rows (see folded_cascode_ota).
+The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), fast devices at 85 °C with the passives low at the high supply (where the supply current is at its worst), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` and `bias` benches at the same corners and prints their figures to `build/crossings/KIT_ota.txt` and `build/crossings/KIT_bias.txt`, which the table does not hold yet. The slow, cold crossing at the low supply is also a corner of the SKY130 front-end configuration, where the OTA's common-mode phase margin and settling miss their rows (see folded_cascode_ota). In the target's run of 2026-12-21 the comparator missed its row for the offset without mismatch on SG13G2 at `fast_hot_high_supply` (the table below). The `ota` and `bias` figures at the crossings, which no row of the crossings configurations judges, missed the project's rows of the front-end configurations in five places: the SG13G2 OTA's settling (4602 ns) and common-mode phase margin (40.4 and 58.8 degrees), the SKY130 OTA's common mode after release (10.6 mV), the SKY130 bias current (3.1 % at `fast_hot_high_supply`) and the SG13G2 `VCMO` (22.6 mV at `fast_hot_high_supply`). Each is a row of `signoff/pending`.
 
 <!-- crossings table: written by python3 -m tubcap.crossings in make crossings; edit the generator, not the table -->
 From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on the extracted comparator, one run a corner without mismatch.
@@ -470,11 +470,13 @@ From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on 
 | SKY130 | `typical` | tt, 1.8 V, 27 °C, typical | -0.45 mV | 19.8 mV | 0 | none |
 | SKY130 | `slow_cold_low_supply` | ss, 1.62 V, -40 °C, res high, cap high | 0.25 mV | 12.6 mV | 0 | none |
 | SKY130 | `fast_hot_low_supply` | ff, 1.62 V, 85 °C, res low, cap low | -0.69 mV | 17.2 mV | 0 | none |
+| SKY130 | `fast_hot_high_supply` | ff, 1.98 V, 85 °C, res low, cap low | -0.16 mV | 25.6 mV | 0 | none |
 | SKY130 | `slow_hot_passives_fast` | ss, 1.62 V, 85 °C, res low, cap low | -0.34 mV | 15.2 mV | 0 | none |
 | SKY130 | `fast_cold_passives_slow` | ff, 1.98 V, -40 °C, res high, cap high | -0.42 mV | 24.4 mV | 0 | none |
 | SG13G2 | `typical` | tt, 1.2 V, 27 °C, typical | -0.48 mV | 27.1 mV | 0 | none |
 | SG13G2 | `slow_cold_low_supply` | ss, 1.08 V, -40 °C, res wcs, cap wcs, hbt wcs | -0.13 mV | 17.1 mV | 0 | none |
 | SG13G2 | `fast_hot_low_supply` | ff, 1.08 V, 85 °C, res bcs, cap bcs, hbt bcs | -0.81 mV | 28.1 mV | 0 | none |
+| SG13G2 | `fast_hot_high_supply` | ff, 1.32 V, 85 °C, res bcs, cap bcs, hbt bcs | -1.48 mV | 37.9 mV | 0 | comparator_offset_systematic |
 | SG13G2 | `slow_hot_passives_fast` | ss, 1.08 V, 85 °C, res bcs, cap bcs, hbt bcs | -0.45 mV | 20.6 mV | 0 | none |
 | SG13G2 | `fast_cold_passives_slow` | ff, 1.32 V, -40 °C, res wcs, cap wcs, hbt wcs | -0.45 mV | 34.7 mV | 0 | none |
 <!-- end of crossings table -->
