@@ -154,3 +154,35 @@ def test_the_ota_takes_its_devices_file():
     for role in ("pair", "tail", "sink", "ncascode", "pcascode", "top"):
         print(f"{role}: {found[role]}")
         assert found[role] == {"w": chosen[role]["w"], "l": chosen[role]["l"], "m": chosen[role]["units"]}
+
+
+@pytest.mark.parametrize("kit_name,card", [
+    ("sky130", "sky130_fd_pr__res_high_po_0p35 l=100"),
+    ("sg13g2", "rppd w=0.5u l=150u b=0"),
+])
+def test_resistor_chain_in_series(kit_name, card):
+    kit = kits.load(kit_name)
+    text = netlist.environment(kit).from_string('{{ res("RB", "top", "VSS", "VSS", size) }}').render(
+        size={"w": 0.35 if kit_name == "sky130" else 0.5, "l": 100.0 if kit_name == "sky130" else 150.0, "m": 3})
+    print(text)
+    assert text.splitlines() == [f"XRB_1 top rb_1 VSS {card}", f"XRB_2 rb_1 rb_2 VSS {card}", f"XRB_3 rb_2 VSS VSS {card}"]
+
+
+def test_resistor_chain_of_one_and_the_divider_model():
+    kit = kits.load("sky130")
+    text = netlist.environment(kit).from_string('{{ res("RD", "a", "b", "VSS", size, "divider") }}').render(size={"w": 0.35, "l": 50.0})
+    assert text == "XRD a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=50"
+
+
+def test_resistor_of_an_unknown_device_fails():
+    kit = kits.load("sky130")
+    with pytest.raises(KeyError, match="nodevice"):
+        netlist.environment(kit).from_string('{{ res("RD", "a", "b", "VSS", size, "nodevice") }}').render(size={"w": 0.35, "l": 50.0})
+
+
+def test_benches_read_a_cells_sizes():
+    kit = kits.load("sg13g2")
+    text = netlist.environment(kit).from_string('{{ sizes_of("bias_generator").bias.m }}').render()
+    assert text == str(netlist.sizes("bias_generator", kit)["bias"]["m"])
+    with pytest.raises(FileNotFoundError):
+        netlist.environment(kit).from_string('{{ sizes_of("nocell") }}').render()
