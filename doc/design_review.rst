@@ -478,7 +478,8 @@ each as a row of ``signoff/pending``.
        edge) on both kits.
      - The ``bias`` bench at every corner, the ``ota`` bench at the new
        corner, and the slow test of the current's temperature coefficient
-       against the resistor's card in ``tests/test_bias.py``.
+       against the resistor's card in ``tests/test_bias.py``, which SKY130
+       misses by half a point (``tubcap:bias:temperature_coefficient``).
    * - V3
      - The release step at the longest delays leaves 0.19 % to 0.25 % of
        span at the clamp edge with the clamped load.

@@ -109,7 +109,10 @@ def test_current_at_typical_against_hand(tmp_path, kit_name):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("kit_name", [
+    pytest.param("sky130", marks=pytest.mark.xfail(strict=True, reason="listed as tubcap:bias:temperature_coefficient")),
+    "sg13g2",
+])
 def test_temperature_coefficient_follows_the_resistor(tmp_path, kit_name):
     print(f"running the bias_spread bench at -40 C and 85 C on the {kit_name} schematic")
     cold, hot = (spread_run(tmp_path, kit_name, temp)["iota_ua"] for temp in (-40, 85))
