@@ -615,38 +615,36 @@ def test_probe_isolated_ring_on_sg13g2(tmp_path):
     assert set(PROBE_PORTS) <= labels
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_ota_layout(tmp_path, kit_name):
+def drawn_cell(tmp_path, kit_name, cell):
+    """Draw a cell with its recipe: (kit, recipe, guards, GDS path, schematic path, KLayout layout)."""
     import klayout.db as klayout
     from tubcap import build
-    from tubcap.checks import check_cell
 
-    print(f"drawing the OTA for {kit_name}")
+    print(f"drawing {cell} for {kit_name}")
     kit = kits.load(kit_name)
-    module = build.recipe("folded_cascode_ota")
-    guards = ROOT / "cells" / "folded_cascode_ota" / "guards.toml"
+    module = build.recipe(cell)
+    guards = ROOT / "cells" / cell / "guards.toml"
     path = module.build(kit_name, tmp_path / "magic", guards=guards)
-    schematic = netlist.write(netlist.render_cell("folded_cascode_ota", kit_name), tmp_path / "folded_cascode_ota.spice")
-
-    # every schematic device and every dummy is drawn once
+    schematic = netlist.write(netlist.render_cell(cell, kit_name), tmp_path / f"{cell}.spice")
     layout = klayout.Layout()
     layout.read(str(path))
-    top = layout.top_cell()
-    poly = klayout.Region(top.begin_shapes_rec(layout.layer(*kit["gds"]["poly"])))
-    diffusion = klayout.Region(top.begin_shapes_rec(layout.layer(*kit["gds"]["diffusion"])))
-    cards = netlist.transistors(schematic.read_text(), kit_name)
-    gates = (poly & diffusion).merged().count()
-    extra = module.dummies(kit_name, guards)
-    print(f"{gates} gates drawn for {len(cards)} devices and {len(extra)} dummies")
-    assert gates == len(cards) + len(extra)
+    return kit, module, guards, path, schematic, layout
 
-    # the rings hold what the declaration says
-    report = check_cell(kit, "folded_cascode_ota", path, schematic, guards)
+
+def region(layout, pair):
+    import klayout.db as klayout
+    return klayout.Region(layout.top_cell().begin_shapes_rec(layout.layer(*pair)))
+
+
+def rings_and_labels_hold(kit, cell, module, guards, path, schematic, layout):
+    """The ring check passes and every port is labelled on metal 3."""
+    from tubcap.checks import check_cell
+
+    report = check_cell(kit, cell, path, schematic, guards)
     for line in report.lines():
         print(line)
     assert report.passed
-
+    top = layout.top_cell()
     labels = {shape.text.string for index in kit["gds"]["labels"]["m3"]
               for shape in top.shapes(layout.layer(*index)).each() if shape.is_text()}
     print(f"labels on metal 3: {sorted(labels)}")
@@ -655,30 +653,31 @@ def test_ota_layout(tmp_path, kit_name):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_ota_layout(tmp_path, kit_name):
+    kit, module, guards, path, schematic, layout = drawn_cell(tmp_path, kit_name, "folded_cascode_ota")
+
+    # every schematic device and every dummy is drawn once
+    cards = netlist.transistors(schematic.read_text(), kit_name)
+    gates = (region(layout, kit["gds"]["poly"]) & region(layout, kit["gds"]["diffusion"])).merged().count()
+    extra = module.dummies(kit_name, guards)
+    print(f"{gates} gates drawn for {len(cards)} devices and {len(extra)} dummies")
+    assert gates == len(cards) + len(extra)
+
+    rings_and_labels_hold(kit, "folded_cascode_ota", module, guards, path, schematic, layout)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_bias_generator_layout(tmp_path, kit_name):
-    import klayout.db as klayout
-    from tubcap import build
-    from tubcap.checks import check_cell
     from tubcap.layout import resistor
 
-    print(f"drawing the bias generator for {kit_name}")
-    kit = kits.load(kit_name)
-    module = build.recipe("bias_generator")
-    guards = ROOT / "cells" / "bias_generator" / "guards.toml"
-    path = module.build(kit_name, tmp_path / "magic", guards=guards)
-    schematic = netlist.write(netlist.render_cell("bias_generator", kit_name), tmp_path / "bias_generator.spice")
-    layout = klayout.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(pair):
-        return klayout.Region(top.begin_shapes_rec(layout.layer(*pair)))
+    kit, module, guards, path, schematic, layout = drawn_cell(tmp_path, kit_name, "bias_generator")
 
     # every transistor, every dummy and every resistor segment is drawn once
     cards = netlist.transistors(schematic.read_text(), kit_name)
     segments = resistor.cards(schematic.read_text(), kit)
-    gates = (region(kit["gds"]["poly"]) & region(kit["gds"]["diffusion"])).merged().count()
-    bodies = region(kit["gds"]["resistor"]).merged().count()
+    gates = (region(layout, kit["gds"]["poly"]) & region(layout, kit["gds"]["diffusion"])).merged().count()
+    bodies = region(layout, kit["gds"]["resistor"]).merged().count()
     extra = module.dummies(kit_name, guards)
     print(f"{gates} gates drawn for {len(cards)} devices and {len(extra)} dummies, {bodies} resistor bodies for {len(segments)} segments")
     assert gates == len(cards) + len(extra)
@@ -691,17 +690,8 @@ def test_bias_generator_layout(tmp_path, kit_name):
             wanted[tuple(pair)] = wanted.get(tuple(pair), 0) + 1
     assert bool(wanted) == bool(kit["resistor"].get("add_layers"))
     for pair, count in wanted.items():
-        covered = region(kit["gds"]["resistor"]).merged().interacting(region(pair)).count()
+        covered = region(layout, kit["gds"]["resistor"]).merged().interacting(region(layout, pair)).count()
         print(f"{covered} bodies under {pair}, {count} wanted")
         assert covered == count
 
-    # the rings hold what the declaration says
-    report = check_cell(kit, "bias_generator", path, schematic, guards)
-    for line in report.lines():
-        print(line)
-    assert report.passed
-
-    labels = {shape.text.string for index in kit["gds"]["labels"]["m3"]
-              for shape in top.shapes(layout.layer(*index)).each() if shape.is_text()}
-    print(f"labels on metal 3: {sorted(labels)}")
-    assert set(module.PORTS) <= labels
+    rings_and_labels_hold(kit, "bias_generator", module, guards, path, schematic, layout)

@@ -3,12 +3,12 @@
 import math
 
 from .. import kits, netlist
+from . import design
 
 # A bench current within this share of the hand value passes; a factor of 2 or a wrong tap fails
 TOLERANCE = 0.2
 # The current's change between two temperatures must follow the resistor's within this many points
 TEMPERATURE_POINTS = 0.015
-VREF = {"sky130": 1.2, "sg13g2": 1.0}
 
 
 class BiasError(ValueError):
@@ -38,7 +38,8 @@ def hand(kit_name, size=None):
     size = size or netlist.sizes("bias_generator", kit)
     share = fraction(size)
     ohm = resistance(kit, size)
-    return {"fraction": share, "ohm": ohm, "current_ua": VREF[kit.name] * share / ohm * 1e6}
+    vref = design.load_design(kit.name)[kit.name]["vref"]
+    return {"fraction": share, "ohm": ohm, "current_ua": vref * share / ohm * 1e6}
 
 
 def _finite(value, what):
