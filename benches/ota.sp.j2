@@ -1,15 +1,20 @@
 * Folded-cascode OTA in the charge amplifier's network, {{ kit.name }}
 {% set vref = {"sky130": 1.2, "sg13g2": 1.0}[kit.name] %}
-{% set unit = 0.25 %}
+{% import "measure/settling.j2" as measure %}
 
 * supply with its ripple source, set by alter
 VDD vdd vrip {vdd}
 VRIP vrip 0 dc 0 sin(0 0 1meg)
 
 * references, and the OTA's reference current from the bias generator on a supply of its own with
-* the same ripple, so that i(vdd) stays the OTA's
-VCMI vcmi 0 0.3
-VCMO vcmo 0 {vdd/2}
+* the same ripple, so that i(vdd) stays the OTA's. VCMI and VCMO come from ideal sources, or through
+* the other pair of resistors from the bias generator's own outputs.
+VCMI vcmis 0 0.3
+VCMO vcmos 0 {vdd/2}
+RCMIS vcmi vcmis 1
+RCMOS vcmo vcmos 1
+RCMIG vcmi vcmib 1e12
+RCMOG vcmo vcmob 1e12
 VREF vref 0 {{ vref }}
 VDDB vddb vrip {vdd}
 XBIAS vref iref icmp vcmib vcmob vddb 0 bias_generator
@@ -68,7 +73,9 @@ SCN cdsn vcmo clamp 0 sw
 
 * AC only: the state at the end of reset held at DC through inductors, open at every frequency swept,
 * and the common-mode node held at its refreshed level through 10 Mohm, which carries the sinks' gate
-* leakage with a drop under 1 mV
+* leakage with a drop under 1 mV. The inductors hang on the ideal references, because on the bias
+* generator's outputs their currents of 1e-16 A from the operating point upset the first time steps
+* and the step's figures.
 VAC acmode 0 0
 VACO acout 0 0
 SAIP inp ainp acmode 0 sw
@@ -77,12 +84,12 @@ SAOP outp aoutp acout 0 sw
 SAON outn aoutn acout 0 sw
 SACP cdsp acdsp acmode 0 sw
 SACN cdsn acdsn acmode 0 sw
-LAIP ainp vcmi 1e15
-LAIN ainn vcmi 1e15
-LAOP aoutp vcmo 1e15
-LAON aoutn vcmo 1e15
-LACP acdsp vcmo 1e15
-LACN acdsn vcmo 1e15
+LAIP ainp vcmis 1e15
+LAIN ainn vcmis 1e15
+LAOP aoutp vcmos 1e15
+LAON aoutn vcmos 1e15
+LACP acdsp vcmos 1e15
+LACN acdsn vcmos 1e15
 VCMS vcms 0 0
 RCMS cmfb vcms 1e15
 CFREEZE cmfb 0 1e-18
@@ -96,19 +103,13 @@ let op_ok = 0
 let cmfb_refresh = 0
 let release_cm_mv = 0
 let summing_cm_mv = 0
-let step_mv = 0
-let step_tau_ns = 0
-let settle_ns = 0
-let settle_clamp_ns = 0
 let ibias_ua = 0
 let idd_full_ua = 0
 let idd_quarter_ua = 0
 let idd_standby_ua = 0
 let cm_ripple_12p_mv = 0
 let cm_ripple_2p_mv = 0
-let bias_settle_quarter_ns = 0
 let release_cm_quarter_mv = 0
-let bias_settle_standby_ns = 0
 let loop_gain_db = 0
 let phase_margin_deg = 0
 let unity_loop_gain_khz = 0
@@ -122,8 +123,6 @@ let unity_hz = -1
 let unity_deg = 0
 let cm_unity_hz = -1
 let cm_unity_deg = 0
-let moved = 0
-let worst = 0
 let band = 0
 
 * read the supply and the reference current
@@ -134,26 +133,32 @@ let ibias_ua = 1e6 * i(vibias)
 print ibias_ua
 destroy all
 
-* check the operating point after reset opens, then step one unit at Cx = 12 pF
-tran 5n 15u
-let window = (time ge 9.8u) * (time le 9.95u)
+* step one unit at Cx = 12 pF, and check the operating point after reset opens
+{{ measure.step() }}
 let summing_cm_mv = 1000 * (mean((v(inp) + v(inn)) / 2 * window) / mean(window) - 0.3)
 let release_cm_mv = 1000 * (mean((v(outp) + v(outn)) / 2 * window) / mean(window) - vcmo_dc)
 let op_ok = (abs(summing_cm_mv) le 10) * (abs(release_cm_mv) le 10)
-let vod = v(outp) - v(outn)
-let start = mean(vod * window) / mean(window)
-let last = time ge 14.9u
-let final = mean(vod * last) / mean(last)
-let error = abs(vod - final) / abs(final - start)
-meas tran t_third when error=0.3 fall=last
-meas tran t_thirtieth when error=0.03 fall=last
-meas tran t_settled when error=1e-3 fall=last
-let step_mv = 1000 * (final - start)
-let step_tau_ns = 1e9 * (t_thirtieth - t_third) / log(10)
-let settle_ns = 1e9 * (t_settled - 10.1u)
-let settle_clamp_ns = 1e9 * (t_settled - 10u)
-print release_cm_mv summing_cm_mv op_ok step_mv step_tau_ns settle_ns settle_clamp_ns
+print release_cm_mv summing_cm_mv op_ok
 destroy all
+
+* the same step with VCMI and VCMO from the bias generator on the switches, the clamps and the OTA's
+* VCMO pin, as the front end will have them, with the bank one unit below and one unit above balance
+alter rcmis = 1e12
+alter rcmos = 1e12
+alter rcmig = 1
+alter rcmog = 1
+{{ measure.step("_generator_below") }}
+destroy all
+alter cref = 12.25p
+alter cbank = 3.5p
+{{ measure.step("_generator_above") }}
+destroy all
+alter rcmis = 1
+alter rcmos = 1
+alter rcmig = 1e12
+alter rcmog = 1e12
+alter cref = 11.75p
+alter cbank = 4p
 
 * output common-mode ripple with 20 mV of 1 MHz on VDD, at Cx = 12 pF and 2 pF, as the amplitude of
 * a 1 MHz sine fitted over two periods after the drift's straight line is taken out
@@ -197,49 +202,19 @@ let release_cm_quarter_mv = 1000 * (mean((v(outp) + v(outn)) / 2 * window) / mea
 print release_cm_quarter_mv
 destroy all
 
-* bias lines after quarter to full and standby to full, each to 1 % of its move; lines that move
-* by less than 10 mV are left out
-alter @vfull[pwl] = [ 0 0 1u 0 1.01u $&supply ]
+* bias lines after quarter to full and standby to full, in the reset state, against their levels
+* at full bias
 alter @vrst[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vreset[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vclamp[pwl] = [ 0 $&supply 1 $&supply ]
-tran 5n 12u
-let worst = 0
-foreach line vbt vbp vbn vbnc vbpc
-  let level = v(xdut.$line)
-  let before = level[0]
-  let last = time ge 11.5u
-  let after = mean(level * last) / mean(last)
-  if abs(after - before) gt 10m
-    let moved = abs(level - after) / abs(after - before)
-    meas tran t_line when moved=0.01 fall=last
-
-    if t_line gt worst
-      let worst = t_line
-    end
-  end
-end
-let bias_settle_quarter_ns = 1e9 * (worst - 1.01u)
+alter @vfull[pwl] = [ 0 $&supply 1 $&supply ]
+{{ measure.full_levels() }}
+destroy all
+alter @vfull[pwl] = [ 0 0 1u 0 1.01u $&supply ]
+{{ measure.lines("quarter") }}
 destroy all
 alter @von[pwl] = [ 0 0 1u 0 1.01u $&supply ]
-tran 5n 12u
-let worst = 0
-foreach line vbt vbp vbn vbnc vbpc
-  let level = v(xdut.$line)
-  let before = level[0]
-  let last = time ge 11.5u
-  let after = mean(level * last) / mean(last)
-  if abs(after - before) gt 10m
-    let moved = abs(level - after) / abs(after - before)
-    meas tran t_line when moved=0.01 fall=last
-
-    if t_line gt worst
-      let worst = t_line
-    end
-  end
-end
-let bias_settle_standby_ns = 1e9 * (worst - 1.01u)
-print bias_settle_quarter_ns bias_settle_standby_ns
+{{ measure.lines("standby") }}
 destroy all
 
 * supply current in each mode in the reset state, where the OTA ties its outputs to the sinks' gate

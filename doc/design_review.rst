@@ -500,3 +500,10 @@ each as a row of ``signoff/pending``.
        reads the sign-off's own run, and the README keeps each bench's cost
        in core-seconds per corner and per sample.
      - CI's own timing, printed per sign-off and for pytest.
+   * - V6
+     - The ``ota`` bench read the step and gate lines against levels inside
+       their windows, on ideal ``VCMI`` and ``VCMO``.
+     - Serious
+     - Read against a 40 µs transfer state and full-bias operating points,
+       plus two steps on the generator's references.
+     - ``tests/test_ota_bench.py``

@@ -48,13 +48,13 @@ The table gives the cost of one run of each bench in the sign-off configurations
 | Bench | Configurations | Runs in one sign-off | SKY130, per corner | SKY130, per sample | SG13G2, per corner | SG13G2, per sample |
 |---|---|---|---|---|---|---|
 | `comparator` | `cap_afe_KIT` | each corner, 40 samples | 8.0 | 8.2 | 18.6 | 18.0 |
-| `ota` | `cap_afe_KIT` | each corner | 586 | not run | 220 | not run |
+| `ota` | `cap_afe_KIT` | each corner | 432 | not run | 151 | not run |
 | `bias` | `cap_afe_KIT` | each corner | 28.9 | not run | 41.0 | not run |
 | `bias_spread` | `cap_afe_KIT` | each corner, 40 samples | 1.7 | 1.7 | 0.9 | 0.9 |
 | `mirror` | `primitives_KIT` | 3 corners | 0.41 | not run | 0.45 | not run |
 | `array` | `primitives_KIT` | 3 corners | 0.83 | not run | 0.75 | not run |
 
-The report of a sign-off run gives each check's time but no time per run, so the runs were timed one at a time. `signoff sim signoff/CONFIG.toml BENCH --corner typical -j 1 --out FOLDER` (with `--samples 0` and `--samples 4` for the comparator) wrote each run, and each run's deck (for the array, its command) was run again alone under `/usr/bin/time` with the sign-off's ngspice start-up file. The comparator, mirror and array were timed on 2026-12-21 at commit 681a4be, and the `ota`, `bias` and `bias_spread` benches on 2026-12-21 after the bias generator was drawn, while other runs shared the machine. The `ota` bench carries the extracted bias generator since then, which made it about three times as costly on both kits (199 and 77 core-seconds before).
+The report of a sign-off run gives each check's time but no time per run, so the runs were timed one at a time. `signoff sim signoff/CONFIG.toml BENCH --corner typical -j 1 --out FOLDER` (with `--samples 0` and `--samples 4` for the comparator) wrote each run, and each run's deck (for the array, its command) was run again alone under `/usr/bin/time` with the sign-off's ngspice start-up file. The comparator, mirror and array were timed on 2026-12-21 at commit 681a4be, the `bias` and `bias_spread` benches on 2026-12-21 after the bias generator was drawn, while other runs shared the machine, and the `ota` bench on 2026-12-22 with the step and the gate lines read as described under folded_cascode_ota. Its three step runs of 50 µs take steps of up to 50 ns and its two 600 µs runs of the gate lines steps of up to 1 µs, which made it cheaper than its former step run of 15 µs and gate-line runs of 12 µs, all in steps of up to 5 ns (586 and 220 core-seconds).
 
 ## Hand sizing
 
@@ -290,7 +290,7 @@ The recipe draws the OTA from the primitives on both kits, in ten rings stacked 
 
 #### The ota bench
 
-`benches/ota.sp.j2` holds the OTA in the front end's network and feeds its `IBIAS` from the bias generator's `IOTA`, on a supply of its own with the same ripple, so that every figure at a corner carries the bias generator's spread there and `i(vdd)` stays the OTA's own. The network has `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, and steps the excitation by `VREF` at 10.1 µs.
+`benches/ota.sp.j2` holds the OTA in the front end's network and feeds its `IBIAS` from the bias generator's `IOTA`, on a supply of its own with the same ripple, so that every figure at a corner carries the bias generator's spread there and `i(vdd)` stays the OTA's own. The network has `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. `VCMI` and `VCMO` come from ideal sources, except in the step's second and third runs, which take them from the bias generator's own outputs on the switches, the clamps and the OTA's `VCMO` pin, as the front end will have them. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, steps the excitation by `VREF` at 10.1 µs and holds the transfer state for 40 µs.
 
 It first checks the state after reset opens: the summing nodes' common mode within 10 mV of `VCMI` and the outputs' within 10 mV of `VCMO`. The AC figures are printed only when both hold. For the AC runs the state at the end of reset is held at DC through inductors of 1e15 H, which are open at every frequency swept, and the `CMFB` port is held at its refreshed level through 10 MΩ.
 
@@ -298,20 +298,25 @@ It first checks the state after reset opens: the summing nodes' common mode with
 |---|---|
 | `ibias_ua` | Reference current that the bias generator gives the OTA |
 | `release_cm_mv`, `summing_cm_mv` | Outputs' and summing nodes' common mode 4.8 µs to 4.95 µs after reset opens, from `VCMO` and `VCMI` |
-| `step_tau_ns`, `settle_ns`, `settle_clamp_ns` | Time constant of the one-unit step, from its error falling from 30 % to 3 %, and the time to 0.1 % from the excitation edge and from the clamp edge 0.1 µs before it |
+| `step_tau_ns`, `settle_ns`, `settle_clamp_ns` | Time constant of the one-unit step, from its error falling from 30 % to 3 %, and the time to 0.1 % from the excitation edge and from the clamp edge 0.1 µs before it. The error is taken against the step's value after the transfer state of 40 µs |
+| `hold_edge_error_pct` | The step's error at the hold edge, 5 µs after the clamp edge, as a share of the step. It is negative while the step falls short |
+| `..._generator_below`, `..._generator_above` | The same four figures with `VCMI` and `VCMO` from the bias generator, with the bank one unit below and one unit above balance |
 | `loop_gain_db`, `phase_margin_deg`, `unity_loop_gain_khz` | Differential loop by Tian's two injections at both outputs in opposite senses, each taken from the two sides' difference, with the `CMFB` node held. The gain is the largest from 10 Hz to 300 Hz |
 | `open_loop_gain_db` | Differential output over differential input in the same run |
 | `cm_loop_gain_db`, `cm_phase_margin_deg`, `cm_unity_khz` | Common-mode loop by Blackman's formula, from the outputs' common-mode impedance with the `CMFB` node free and held |
 | `idd_full_ua`, `idd_quarter_ua`, `idd_standby_ua` | `VDD` current in each mode, in the reset state. `IBIAS` comes on top |
 | `cm_ripple_12p_mv`, `cm_ripple_2p_mv` | Amplitude of the 1 MHz sine in the outputs' common mode with 20 mV of 1 MHz on `VDD`, fitted over two periods after reset opens, at `Cx` = 12 pF and 2 pF |
-| `bias_settle_quarter_ns`, `bias_settle_standby_ns` | Time from the change to full bias until every bias line that moves by more than 10 mV stays within 1 % of its move |
+| `bias_left_quarter_pct`, `bias_left_standby_pct` | The largest share of its move that a gate line has left 0.5 µs after quarter to full and after standby to full, in the reset state. Each line is read against its operating point at full bias, and lines that move by less than 10 mV are left out |
+| `bias_settle_quarter_ns`, `bias_settle_standby_ns` | Time from the same change until every such line stays within 1 % of its move, in a run of 600 µs, and `bias_settle_MODE_LINE_ns` for each line. A line still outside 1 % at the end of the run prints nan. The run's steps of up to 1 µs time the first microsecond coarsely, so the rows take the share above |
 | `release_cm_quarter_mv` | `release_cm_mv` with quarter bias until the reset-open edge, as the plan's timing has it |
 
-The project's rows `ota_loop_gain` (at least 60 dB), `ota_phase_margin` and `ota_cm_phase_margin` (each at least 60 degrees) and `ota_settle` (at most 4500 ns from the clamp edge) hold these figures in both front-end configurations. The SKY130 configuration also has the corner `slow_cold_low_supply` (ss, -40 °C, 1.62 V, passives high), where the bias is at its weakest and the settling row is tightest.
+The project's rows `ota_loop_gain` (at least 60 dB), `ota_phase_margin` and `ota_cm_phase_margin` (each at least 60 degrees), `ota_settle` with its two runs on the bias generator's references (at most 4500 ns from the clamp edge), `ota_hold_edge_error` with the same two (within 0.1 %) and `ota_bias_lines_quarter` and `ota_bias_lines_standby` (at most 1 % left) hold these figures in both front-end configurations. The SKY130 configuration also has the corner `slow_cold_low_supply` (ss, -40 °C, 1.62 V, passives high), where the bias is at its weakest and the settling row is tightest.
+
+The step's and the gate lines' readings are Jinja macros in `benches/measure/settling.j2`, which `tests/test_ota_bench.py` also runs on synthetic waveforms with hand-calculated answers, tails and lines just either side of the rows, and missing or flat outputs.
 
 #### Results
 
-The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` of 2026-12-21 after the bias generator was drawn, on the extracted layout without mismatch, with the extracted bias generator's current as the reference. Both kits' OTAs pass DRC and LVS (637 devices and 12 ports on SKY130, 220 and 12 on SG13G2). The cell is 69,944 µm² on SKY130 and 41,877 µm² on SG13G2, with 8.0 pF and 3.1 pF of wiring capacitance.
+The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `signoff run -v signoff/cap_afe_sg13g2.toml` of 2026-12-22, with the step and the gate lines read as above, on the extracted layout without mismatch, with the extracted bias generator's current as the reference. Both kits' OTAs pass DRC and LVS (637 devices and 12 ports on SKY130, 220 and 12 on SG13G2). The cell is 69,944 µm² on SKY130 and 41,877 µm² on SG13G2, with 8.0 pF and 3.1 pF of wiring capacitance.
 
 | SKY130 | `typical` | `slow_hot` | `fast_cold` | `fast_hot_resistors_low` | `slow_cold_low_supply` |
 |---|---|---|---|---|---|
@@ -323,10 +328,14 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Common-mode loop gain, dB | 47.6 | 46.4 | 49.2 | 45.6 | 48.4 |
 | Common-mode phase margin, degrees | 74.6 | 68.2 | 78.0 | 78.3 | 57.7 |
 | Common-mode unity-gain frequency, kHz | 1788 | 1451 | 2306 | 1540 | 565 |
-| Step time constant, ns | 453 | 558 | 326 | 425 | 752 |
-| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3154, 3254 | 3809, 3909 | 2277, 2377 | 2963, 3063 | 4699, 4799 |
+| Step time constant, ns | 453 | 560 | 325 | 424 | 975 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3183, 3283 | 3905, 4005 | 2306, 2406 | 2963, 3063 | 7802, 7902 |
+| Error at the hold edge, % | -0.007 | -0.018 | -0.010 | -0.001 | -0.883 |
+| The same on the bias generator's `VCMI` and `VCMO`, one unit below, above balance: settling from the clamp edge, ns | 4458, 4459 | 3738, 4313 | 6561, 6232 | 2799, 3473 | 8003, 6008 |
+| Error at the hold edge, % | +0.091, -0.083 | +0.031, -0.053 | +0.167, -0.151 | +0.053, -0.043 | -0.901, -0.279 |
 | Current at full, quarter, standby bias, µA | 25.52, 6.06, 0.24 | 21.51, 5.12, 0.23 | 31.29, 7.60, 0.26 | 27.54, 6.59, 0.31 | 21.15, 5.05, 0.19 |
-| Bias lines within 1 % after quarter to full, standby to full, µs | 10.5, 10.6 | 10.6, 10.7 | 10.5, 10.6 | 10.5, 10.7 | 10.5, 10.7 |
+| Gate lines' move left 0.5 µs after quarter to full, standby to full, % | 100.2, 100.9 | 100.2, 100.6 | 100.3, 101.7 | 100.2, 100.7 | 100.2, 101.3 |
+| Bias lines within 1 % after quarter to full, standby to full, µs | 301, 274 | 279, 230 | 265, 251 | 212, 181 | 270, 212 |
 | Outputs' common mode after reset opens, mV | 7.9 | 7.7 | 8.1 | 9.3 | 9.3 |
 | Output common-mode ripple at 12 pF, 2 pF, mV | 0.82, 0.82 | 0.71, 0.71 | 1.19, 1.19 | 0.71, 0.71 | 1.85, 1.84 |
 | The same after quarter bias until reset opens, mV | 156 | 104 | 198 | 174 | 123 |
@@ -341,22 +350,26 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Common-mode loop gain, dB | 51.2 | 49.2 | 53.0 | 48.7 |
 | Common-mode phase margin, degrees | 71.1 | 59.1 | 71.6 | 71.8 |
 | Common-mode unity-gain frequency, kHz | 2498 | 1931 | 3439 | 2482 |
-| Step time constant, ns | 479 | 703 | 317 | 389 |
-| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3243, 3343 | 4355, 4455 | 2092, 2192 | 2488, 2588 |
+| Step time constant, ns | 464 | 706 | 295 | 330 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 25926, 26026 | 4511, 4611 | 33829, 33929 | 37615, 37715 |
+| Error at the hold edge, % | +0.249 | -0.033 | +0.572 | +1.479 |
+| The same on the bias generator's `VCMI` and `VCMO`, one unit below, above balance: settling from the clamp edge, ns | 27701, 27532 | 5362, 5038 | 34133, 34032 | 37684, 37841 |
+| Error at the hold edge, % | +0.139, -0.149 | -0.140, -0.105 | +0.482, -0.476 | +1.372, -1.543 |
 | Current at full, quarter, standby bias, µA | 32.05, 9.22, 0.59 | 27.08, 8.46, 1.42 | 39.18, 11.06, 0.33 | 46.52, 18.36, 7.70 |
-| Bias lines within 1 % after quarter to full, standby to full, µs | 10.4, 10.1 | 10.4, 10.0 | 10.4, 10.1 | 10.3, 10.0 |
+| Gate lines' move left 0.5 µs after quarter to full, standby to full, % | 97.6, 100.3 | 99.0, 100.8 | 94.0, 100.5 | 95.0, 100.9 |
+| Bias lines within 1 % after quarter to full, standby to full, µs | 25.7, 22.7 | 28.9, 25.1 | 21.1, 18.8 | 20.2, 18.4 |
 | Outputs' common mode after reset opens, mV | -3.0 | -3.1 | -2.8 | -2.7 |
 | Output common-mode ripple at 12 pF, 2 pF, mV | 2.61, 2.61 | 2.75, 2.75 | 3.08, 3.08 | 2.93, 2.93 |
 | The same after quarter bias until reset opens, mV | 133 | 132 | 124 | 149 |
 
-On SKY130 the loop gain and the phase margin hold at every corner. The common-mode phase margin (57.7 degrees) and the settling from the clamp edge (4799 ns) miss their rows at `slow_cold_low_supply`, where the bias generator gives 9 % less current than at typical. On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 0.9 degrees at `slow_hot`. Every miss stands in `signoff/pending`. Against the earlier runs with a fixed 0.1 µA reference, `slow_hot` settles 363 ns (SKY130) and 109 ns (SG13G2) later, because the bias generator follows the resistor's corner there.
+On SKY130 the loop gain and the phase margin hold at every corner. The common-mode phase margin (57.7 degrees) and the settling from the clamp edge (7902 ns) miss their rows at `slow_cold_low_supply`, where the bias generator gives 9 % less current than at typical. On the bias generator's `VCMI` and `VCMO` the step misses its rows at `fast_cold` too, because `VCMO` rises by 132 mV when `RST` falls with the clamps closed and still stands 123 mV high when they open (a run of the step alone on the sign-off's extraction, 2026-12-22). On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 0.9 degrees at `slow_hot`. The SG13G2 outputs keep drifting after the step has settled, by about 8 µV/µs at typical and 47 µV/µs at `fast_hot_resistors_low` (runs of the step alone on the sign-off's extraction, 2026-12-22), so against its value after 40 µs the step misses `ota_settle` at every corner and `ota_hold_edge_error` at all but `slow_hot`. On both kits the gate lines have more than 94 % of their move left 0.5 µs after a change to full bias. Every miss stands in `signoff/pending`.
 
-The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above, which feed the OTA the bias generator's 0.1007 µA at typical, the four came within 3.0 %, 1.0 %, 3.3 % and 5.0 % on SKY130, and within 0.5 %, 1.3 %, 3.6 % and 15.0 % on SG13G2, against the devices that the OTA is drawn to. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
+The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above, which feed the OTA the bias generator's 0.1007 µA at typical, the four came within 3.0 %, 1.0 %, 3.3 % and 5.0 % on SKY130, and within 0.5 %, 1.9 %, 3.6 % and 15.0 % on SG13G2, against the devices that the OTA is drawn to. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
 
 #### What the OTA showed of the plan
 
 - The CMFB holds the sinks' gate at the voltage of its refresh. Refreshed at quarter bias and released into full bias, as the plan's timing has it, the outputs' common mode stands 119 mV to 172 mV from `VCMO` (the last row of the tables). The refresh must end at full bias.
-- The bias lines take about 10.5 µs to settle to 1 % after a change to full bias, against the plan's 1 µs, because the decoupling that the gate lines need for the supply's ripple is charged by diodes of a few tenths of a microampere. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
+- The bias lines take 181 µs to 301 µs on SKY130 and 18 µs to 29 µs on SG13G2 to settle to 1 % after a change to full bias, against the plan's 0.5 µs, the n cascodes' line `vbnc` slowest. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
 - The outputs' common-mode ripple is 0.6 mV to 1.0 mV on SKY130 and 2.7 mV to 3.0 mV on SG13G2 with 20 mV on `VDD`, over the 0.33 mV that leaves the OTA its 55 dB.
 - At ff and 85 °C the SG13G2 OTA draws 7.6 µA in standby, because its mirrors run in deep subthreshold there.
 - On SG13G2 the pair's gate leakage takes the loop gain down below about 10 Hz, and the loop shows a peak near 3 kHz at `slow_hot`. Neither enters a 5 µs transfer, but the summing nodes' leakage does move them by a fraction of a millivolt over it.
@@ -460,7 +473,7 @@ The current over temperature, for the choice and for `res_xhigh_po` alone, was r
 
 ### Crossings
 
-The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), fast devices at 85 °C with the passives low at the high supply (where the supply current is at its worst), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` and `bias` benches at the same corners and prints their figures to `build/crossings/KIT_ota.txt` and `build/crossings/KIT_bias.txt`, which the table does not hold yet. The slow, cold crossing at the low supply is also a corner of the SKY130 front-end configuration, where the OTA's common-mode phase margin and settling miss their rows (see folded_cascode_ota). In the target's run of 2026-12-21 the comparator missed its row for the offset without mismatch on SG13G2 at `fast_hot_high_supply` (the table below). The `ota` and `bias` figures at the crossings, which no row of the crossings configurations judges, missed the project's rows of the front-end configurations in five places: the SG13G2 OTA's settling (4602 ns) and common-mode phase margin (40.4 and 58.8 degrees), the SKY130 OTA's common mode after release (10.6 mV), the SKY130 bias current (3.1 % at `fast_hot_high_supply`) and the SG13G2 `VCMO` (22.6 mV at `fast_hot_high_supply`). Each is a row of `signoff/pending`.
+The locked corners put slow devices with the low supply and heat, and fast devices with the high supply and cold. `make crossings` runs the comparator bench once at typical and at each crossing of the specification's ranges that those corners leave out: slow devices at -40 °C with the passives high and fast devices at 85 °C with the passives low, both at the low supply (the design review's crossings for settling and for current), fast devices at 85 °C with the passives low at the high supply (where the supply current is at its worst), and the locked slow and fast corners with the passives of the other side. The fast, hot crossing is also the project's corner `fast_hot_resistors_low` in both front-end configurations, so CI runs it too. The target uses `signoff sim` on `signoff/crossings_sky130.toml` and `signoff/crossings_sg13g2.toml`, which hold those corners and the project's two comparator rows, on the extracted comparator. The extracted comparator holds no kit passive, so the passives don't change its figures. The target runs outside CI, fails on a missed row or on a figure that was not printed, and writes the table below. It also runs the `ota` and `bias` benches at the same corners and prints their figures to `build/crossings/KIT_ota.txt` and `build/crossings/KIT_bias.txt`, which the table does not hold yet. The slow, cold crossing at the low supply is also a corner of the SKY130 front-end configuration, where the OTA's common-mode phase margin and settling miss their rows (see folded_cascode_ota). In the target's run of 2026-12-21 the comparator missed its row for the offset without mismatch on SG13G2 at `fast_hot_high_supply` (the table below). The `ota` and `bias` figures at the crossings, which no row of the crossings configurations judges, missed the project's rows of the front-end configurations in these places: the SG13G2 OTA's common-mode phase margin (40.4 and 58.8 degrees), the SKY130 OTA's common mode after release (10.6 mV), the SKY130 bias current (3.1 % at `fast_hot_high_supply`) and the SG13G2 `VCMO` (22.6 mV at `fast_hot_high_supply`). The `ota` bench's runs at the crossings of 2026-12-22 (`signoff sim` of the target's `ota` step alone, after the step and the gate lines were read as described under folded_cascode_ota) add the SG13G2 step's settling and hold-edge error at four crossings and on the bias generator's references at a fifth, the SKY130 step's on the bias generator's references at `fast_cold_passives_slow` and `fast_hot_high_supply`, and the gate lines at every crossing. Each is a row of `signoff/pending`.
 
 <!-- crossings table: written by python3 -m tubcap.crossings in make crossings; edit the generator, not the table -->
 From `make crossings` of 2026-12-21: `signoff sim` of the `comparator` bench on the extracted comparator, one run a corner without mismatch.
