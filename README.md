@@ -290,7 +290,7 @@ The recipe draws the OTA from the primitives on both kits, in ten rings stacked 
 
 #### The ota bench
 
-`benches/ota.sp.j2` holds the OTA in the front end's network and feeds its `IBIAS` from the bias generator's `IOTA`, on a supply of its own with the same ripple, so that every figure at a corner carries the bias generator's spread there and `i(vdd)` stays the OTA's own. The network has `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. `VCMI` and `VCMO` come from ideal sources, except in the step's second and third runs, which take them from the bias generator's own outputs on the switches, the clamps and the OTA's `VCMO` pin, as the front end will have them. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, steps the excitation by `VREF` at 10.1 µs and holds the transfer state for 40 µs.
+`benches/ota.sp.j2` holds the OTA in the front end's network and feeds its `IBIAS` from the bias generator's `IOTA`, on a supply of its own with the same ripple, so that every figure at a corner carries the bias generator's spread there and `i(vdd)` stays the OTA's own. The network has `Cf` of 2 pF a side, `Cx` of 12 pF against the bank at one unit below balance, the 2 pF sense parasitic, the negative-side dummy, and `Cc` of 4 pF into each CDS node with the ADC's 1 pF and the hold capacitor of 0.5 pF. Ideal switches reset the summing nodes to `VCMI`, tie the outputs to each other and clamp the CDS nodes to `VCMO`, as the front end will. `VCMI` and `VCMO` come from ideal sources, except in the step's second and third runs, which take them from the bias generator's own outputs on the switches, the clamps and the OTA's `VCMO` pin, as the front end will have them. With the bias generator's own `VCMI` and `VCMO` on the reset switches and clamps the one-unit step does not settle to 0.1 % within half of a 100 kHz clock at `fast_cold`. The bench runs at full bias through the reset phase, lets `RST` fall at 4.5 µs, opens the reset at 5 µs and the clamps at 10 µs, steps the excitation by `VREF` at 10.1 µs and holds the transfer state for 40 µs.
 
 It first checks the state after reset opens: the summing nodes' common mode within 10 mV of `VCMI` and the outputs' within 10 mV of `VCMO`. The AC figures are printed only when both hold. For the AC runs the state at the end of reset is held at DC through inductors of 1e15 H, which are open at every frequency swept, and the `CMFB` port is held at its refreshed level through 10 MΩ.
 
@@ -329,7 +329,7 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Common-mode phase margin, degrees | 74.6 | 68.2 | 78.0 | 78.3 | 57.7 |
 | Common-mode unity-gain frequency, kHz | 1788 | 1451 | 2306 | 1540 | 565 |
 | Step time constant, ns | 453 | 560 | 325 | 424 | 975 |
-| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3183, 3283 | 3905, 4005 | 2306, 2406 | 2963, 3063 | 7802, 7902 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 3183, 3283 | 3905, 4005 | 2306, 2406 | 2963, 3063 | does not settle to 0.1 % within half of a 100 kHz clock (7802, 7902) |
 | Error at the hold edge, % | -0.007 | -0.018 | -0.010 | -0.001 | -0.883 |
 | The same on the bias generator's `VCMI` and `VCMO`, one unit below, above balance: settling from the clamp edge, ns | 4458, 4459 | 3738, 4313 | 6561, 6232 | 2799, 3473 | 8003, 6008 |
 | Error at the hold edge, % | +0.091, -0.083 | +0.031, -0.053 | +0.167, -0.151 | +0.053, -0.043 | -0.901, -0.279 |
@@ -351,7 +351,7 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Common-mode phase margin, degrees | 71.1 | 59.1 | 71.6 | 71.8 |
 | Common-mode unity-gain frequency, kHz | 2498 | 1931 | 3439 | 2482 |
 | Step time constant, ns | 464 | 706 | 295 | 330 |
-| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | 25926, 26026 | 4511, 4611 | 33829, 33929 | 37615, 37715 |
+| Settling to 0.1 % from the excitation edge, from the clamp edge, ns | does not settle to 0.1 % within half of a 100 kHz clock (25926, 26026) | 4511, 4611 | does not settle to 0.1 % within half of a 100 kHz clock (33829, 33929) | does not settle to 0.1 % within half of a 100 kHz clock (37615, 37715) |
 | Error at the hold edge, % | +0.249 | -0.033 | +0.572 | +1.479 |
 | The same on the bias generator's `VCMI` and `VCMO`, one unit below, above balance: settling from the clamp edge, ns | 27701, 27532 | 5362, 5038 | 34133, 34032 | 37684, 37841 |
 | Error at the hold edge, % | +0.139, -0.149 | -0.140, -0.105 | +0.482, -0.476 | +1.372, -1.543 |
@@ -362,14 +362,14 @@ The figures below come from `signoff run -v signoff/cap_afe_sky130.toml` and `si
 | Output common-mode ripple at 12 pF, 2 pF, mV | 2.61, 2.61 | 2.75, 2.75 | 3.08, 3.08 | 2.93, 2.93 |
 | The same after quarter bias until reset opens, mV | 133 | 132 | 124 | 149 |
 
-On SKY130 the loop gain and the phase margin hold at every corner. The common-mode phase margin (57.7 degrees) and the settling from the clamp edge (7902 ns) miss their rows at `slow_cold_low_supply`, where the bias generator gives 9 % less current than at typical. On the bias generator's `VCMI` and `VCMO` the step misses its rows at `fast_cold` too, because `VCMO` rises by 132 mV when `RST` falls with the clamps closed and still stands 123 mV high when they open (a run of the step alone on the sign-off's extraction, 2026-12-22). On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 0.9 degrees at `slow_hot`. The SG13G2 outputs keep drifting after the step has settled, by about 8 µV/µs at typical and 47 µV/µs at `fast_hot_resistors_low` (runs of the step alone on the sign-off's extraction, 2026-12-22), so against its value after 40 µs the step misses `ota_settle` at every corner and `ota_hold_edge_error` at all but `slow_hot`. On both kits the gate lines have more than 94 % of their move left 0.5 µs after a change to full bias. Every miss stands in `signoff/pending`.
+On SKY130 the loop gain and the phase margin hold at every corner. At `slow_cold_low_supply`, where the bias generator gives 9 % less current than at typical, the common-mode phase margin (57.7 degrees) misses its row, and the step misses the specification's settling row as well as the project's, because it is still moving at the hold edge. On the bias generator's `VCMI` and `VCMO` the step misses its rows at `fast_cold` too, because `VCMO` rises by 132 mV when `RST` falls with the clamps closed and still stands 123 mV high when they open (a run of the step alone on the sign-off's extraction, 2026-12-22). On SG13G2 the loop gain misses its row by about 22 dB, as the hand sizing expected, and the common-mode phase margin misses by 0.9 degrees at `slow_hot`. The SG13G2 outputs keep drifting after the step has settled, by about 8 µV/µs at typical and 47 µV/µs at `fast_hot_resistors_low` (runs of the step alone on the sign-off's extraction, 2026-12-22), so against its value after 40 µs the step misses `ota_settle` at every corner and `ota_hold_edge_error` at all but `slow_hot`. On both kits the gate lines have more than 94 % of their move left 0.5 µs after a change to full bias. Every miss stands in `signoff/pending`.
 
 The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against.py` holds gm (from the unity-loop-gain frequency through the hand sizing's load and feedback factor), the step's time constant, the full-bias current and the quarter-bias share against the hand sizing, each within 30 %. It simulates nothing itself. It reads `unity_loop_gain_khz`, `step_tau_ns`, `idd_full_ua` and `idd_quarter_ua` of the `ota` bench at `typical` on the extracted layout from the sign-off run of the same `make test`. The run's `report.json` keeps only the worst value of each row, so the test requires `build/signoff/cap_afe_KIT/report.json` to name its configuration and hold the spec check, and takes the four figures from the log that the same run left in `build/signoff/cap_afe_KIT/spec/ota/typical/run.log` (`tubcap.sizing.against.signoff_figures`). A missing or garbled report or log, an error line in the log, a missing figure and a log at another corner only each fail the test. On the sign-off runs above, which feed the OTA the bias generator's 0.1007 µA at typical, the four came within 3.0 %, 1.0 %, 3.3 % and 5.0 % on SKY130, and within 0.5 %, 1.9 %, 3.6 % and 15.0 % on SG13G2, against the devices that the OTA is drawn to. An earlier form of the test ran the bench on the schematic, and on 2026-12-21 it gave 8.1 %, 9.2 %, 2.6 % and 5.1 %, and 6.2 %, 4.1 %, 3.0 % and 15.0 %. The SG13G2 quarter-bias share is high because the mirrors' ratio grows at the lower current. The hand sizing counts the bias legs as drawn (`cascode_bias_ua`, 2.6 µA and 2.8 µA).
 
 #### What the OTA showed of the plan
 
 - The CMFB holds the sinks' gate at the voltage of its refresh. Refreshed at quarter bias and released into full bias, as the plan's timing has it, the outputs' common mode stands 119 mV to 172 mV from `VCMO` (the last row of the tables). The refresh must end at full bias.
-- The bias lines take 181 µs to 301 µs on SKY130 and 18 µs to 29 µs on SG13G2 to settle to 1 % after a change to full bias, against the plan's 0.5 µs, the n cascodes' line `vbnc` slowest. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
+- After a change to full bias the gate lines are still moving long after the plan's 0.5 µs. They take 181 µs to 301 µs on SKY130 and 18 µs to 29 µs on SG13G2 to settle to 1 %, the n cascodes' line `vbnc` slowest. With full bias 15 µs before `RST` falls the step does not settle to 0.1 % within half of a 100 kHz clock at typical, a case that the `ota` bench does not run. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
 - The outputs' common-mode ripple is 0.6 mV to 1.0 mV on SKY130 and 2.7 mV to 3.0 mV on SG13G2 with 20 mV on `VDD`, over the 0.33 mV that leaves the OTA its 55 dB.
 - At ff and 85 °C the SG13G2 OTA draws 7.6 µA in standby, because its mirrors run in deep subthreshold there.
 - On SG13G2 the pair's gate leakage takes the loop gain down below about 10 Hz, and the loop shows a peak near 3 kHz at `slow_hot`. Neither enters a 5 µs transfer, but the summing nodes' leakage does move them by a fraction of a millivolt over it.
