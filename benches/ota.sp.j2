@@ -73,9 +73,9 @@ SCN cdsn vcmo clamp 0 sw
 
 * AC only: the state at the end of reset held at DC through inductors, open at every frequency swept,
 * and the common-mode node held at its refreshed level through 10 Mohm, which carries the sinks' gate
-* leakage with a drop under 1 mV. The inductors hang on the ideal references, because on the bias
-* generator's outputs their currents of 1e-16 A from the operating point upset the first time steps
-* and the step's figures.
+* leakage with a drop under 1 mV. The inductors hang on the ideal references: on the bias
+* generator's outputs they stopped the step's run at fast_cold in its first picoseconds, or moved its
+* settling by 0.3 us.
 VAC acmode 0 0
 VACO acout 0 0
 SAIP inp ainp acmode 0 sw
@@ -135,6 +135,8 @@ destroy all
 
 * step one unit at Cx = 12 pF, and check the operating point after reset opens
 {{ measure.step() }}
+
+* the step's reading leaves its window before the clamps open, 9.8 us to 9.95 us
 let summing_cm_mv = 1000 * (mean((v(inp) + v(inn)) / 2 * window) / mean(window) - 0.3)
 let release_cm_mv = 1000 * (mean((v(outp) + v(outn)) / 2 * window) / mean(window) - vcmo_dc)
 let op_ok = (abs(summing_cm_mv) le 10) * (abs(release_cm_mv) le 10)

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from tubcap import ROOT, bench, kits, netlist
+from tubcap import ROOT, bench, crossings, kits, netlist
 
 DECK = ROOT / "tests" / "cases" / "ota" / "settling.sp.j2"
 KIT = "sky130"
@@ -21,8 +21,7 @@ def rows():
 
 
 def holds(figure, value):
-    row = rows()[figure]
-    return not math.isnan(value) and row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+    return math.isfinite(value) and not crossings.missed({"spec": [rows()[figure]]}, {figure: value})
 
 
 def deck(folder, taus=None, step=None, drop=None):
@@ -72,10 +71,10 @@ def test_settling_just_past_its_row(tmp_path, settle, inside):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("share,inside", [(0.00099, True), (0.00101, False)])
+@pytest.mark.parametrize("share,inside", [(0.00099, True), (0.00101, False), (-0.00099, True), (-0.00101, False)])
 def test_hold_edge_error_just_past_its_row(tmp_path, sign, share, inside):
     # a tail of 5 us holds share at the hold edge when it starts at share exp(4.9 / 5), and is gone
-    # by the end of the run
+    # by the end of the run; a negative share overshoots and reads positive
     tail = share * math.exp(4.9 / 5)
     figures = run(tmp_path, step={"step": sign * 0.14, "tail": tail, "slow": 5e-6})
     print(f"hold-edge error {figures['hold_edge_error_pct']:.5f} % against {-100 * share:.5f} % by hand")
