@@ -369,7 +369,7 @@ The slow test `test_bench_at_typical_against_hand_sizing` in `tests/test_against
 #### What the OTA showed of the plan
 
 - The CMFB holds the sinks' gate at the voltage of its refresh. Refreshed at quarter bias and released into full bias, as the plan's timing has it, the outputs' common mode stands 119 mV to 172 mV from `VCMO` (the last row of the tables). The refresh must end at full bias.
-- After a change to full bias the gate lines are still moving long after the plan's 0.5 µs. They take 181 µs to 301 µs on SKY130 and 18 µs to 29 µs on SG13G2 to settle to 1 %, the n cascodes' line `vbnc` slowest. With full bias 15 µs before `RST` falls the step does not settle to 0.1 % within half of a 100 kHz clock at typical, a case that the `ota` bench does not run. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
+- After a change to full bias the gate lines are still moving long after the plan's 0.5 µs. They take 181 µs to 301 µs on SKY130 and 18 µs to 29 µs on SG13G2 to settle to 1 % (the sign-off runs of the tables above), the n cascodes' line `vbnc` slowest. With full bias 15 µs before `RST` falls the step does not settle to 0.1 % within half of a 100 kHz clock at typical, a case that the `ota` bench does not run. With the refresh at full bias, full bias must therefore begin well before the reset phase ends, which the current budget of the quarter-bias lever does not allow.
 - The outputs' common-mode ripple is 0.6 mV to 1.0 mV on SKY130 and 2.7 mV to 3.0 mV on SG13G2 with 20 mV on `VDD`, over the 0.33 mV that leaves the OTA its 55 dB.
 - At ff and 85 °C the SG13G2 OTA draws 7.6 µA in standby, because its mirrors run in deep subthreshold there.
 - On SG13G2 the pair's gate leakage takes the loop gain down below about 10 Hz, and the loop shows a peak near 3 kHz at `slow_hot`. Neither enters a 5 µs transfer, but the summing nodes' leakage does move them by a fraction of a millivolt over it.
